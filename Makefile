@@ -1,0 +1,30 @@
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIM := signoff sim signoff/feldspar_clock.toml
+
+.PHONY: all netlists check-netlists osc pytest signoff test clean
+
+all: netlists
+
+# GENERATED NETLISTS
+netlists:
+	python3 scripts/gen_trim.py > build.fc_trim.tmp && mv build.fc_trim.tmp spice/fc_trim.spice
+
+check-netlists:
+	python3 scripts/gen_trim.py | diff -u spice/fc_trim.spice -
+
+# ONE RUN AT TYPICAL
+osc:
+	$(SIM) osc --corner tt --out build/osc
+
+# TESTS
+pytest:
+	python3 -m pytest -q
+
+signoff:
+	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

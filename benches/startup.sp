@@ -1,0 +1,42 @@
+feldspar-clock start-up from EN low, and EN dropped 3 ns after a CLK rise
+.include ../spice/feldspar_clock.spice
+
+* The second run drops EN at tdrop, set from the first run's fourth CLK rise.
+.param tdrop=1
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+ven en_drive 0 pwl(0 0 1u 0 1.001u {vdd} {tdrop} {vdd} {tdrop+1n} 0)
+ren en_drive en 1k
+
+* TRIM 100000 through 1 kohm
+vtrim_hi trim_hi 0 {vdd}
+rt5 trim_hi trim5 1k
+rt4 0 trim4 1k
+rt3 0 trim3 1k
+rt2 0 trim2 1k
+rt1 0 trim1 1k
+rt0 0 trim0 1k
+
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 clk feldspar_clock
+cload clk 0 200f
+
+.save v(clk) v(en) v(xdut.phb)
+.tran 1n 14u 0 4n
+
+* LATCH STATE AT ENABLE
+.meas tran t_enable when v(en)='vdd/2' rise=1
+.meas tran t_phb when v(xdut.phb)='0.9*vdd' rise=1
+.meas tran latch_resolve_ns param='(t_phb - t_enable)*1e9'
+.meas tran t_fourth when v(clk)='vdd/2' rise=4
+
+.control
+run
+wrdata startup.dat v(clk)
+let drop = t_fourth + 3n
+alterparam tdrop = $&drop
+reset
+run
+wrdata drop.dat v(clk)
+.endc
+.end
