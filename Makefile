@@ -8,10 +8,10 @@ all: netlists
 
 # GENERATED NETLISTS
 netlists:
-	python3 scripts/gen_trim.py > build.fc_trim.tmp && mv build.fc_trim.tmp spice/fc_trim.spice
+	python3 scripts/gen_trim.py
 
-check-netlists:
-	python3 scripts/gen_trim.py | diff -u spice/fc_trim.spice -
+check-netlists: netlists
+	git diff --exit-code -- spice
 
 # ONE RUN AT TYPICAL
 osc:

@@ -1,0 +1,87 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import trim_bench  # noqa: E402
+
+
+def test_card_resistance_known_answer():
+    # 0.35 x 10 um: leff 9.9408, weff 0.294, crowding 0.022848
+    # heads 2 x 188.2 / 1.681152, body 2000 x 9.9408 / 0.271152
+    assert trim_bench.card_resistance(0.35, 10, 2000, 1.0, 0.0, 25) == pytest.approx(73546.6, abs=0.5)
+
+
+def test_card_resistance_falls_when_hot():
+    # body factor 1 - 0.247 + 0.027, head factor 1 - 0.043 - 0.13
+    assert trim_bench.card_resistance(0.35, 10, 2000, 1.0, 0.0, 125) == pytest.approx(57376.9, abs=0.5)
+    assert trim_bench.card_resistance(0.35, 10, 2000, 1.0, 0.0, -40) > 73546.6
+
+
+def test_corrected_sheet_follows_its_own_sheet():
+    assert trim_bench.corrected_sheet(2000, 125) == pytest.approx(1560.0)
+    assert trim_bench.corrected_sheet(2000, 25) == pytest.approx(2000.0)
+    # a higher sheet has a more negative coefficient
+    assert trim_bench.corrected_sheet(2300, 125) / 2300 < trim_bench.corrected_sheet(1700, 125) / 1700
+
+
+def test_fit_code_recovers_a_known_line():
+    slope, offset = 0.47e-6, 0.04e-6
+
+    def frequency(code):
+        return 1 / (slope / trim_bench.ratio(code) + offset)
+
+    expected = slope / (1e-6 - offset) * 104 - 72
+    assert trim_bench.fit_code([(16, frequency(16)), (48, frequency(48))]) == pytest.approx(expected, abs=1e-6)
+    assert trim_bench.fit_code([(48, frequency(48)), (16, frequency(16))]) == pytest.approx(expected, abs=1e-6)
+
+
+def test_fit_code_refuses_a_falling_frequency():
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.fit_code([(16, 1.1e6), (48, 0.9e6)])
+
+
+def test_fit_code_refuses_equal_codes():
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.fit_code([(20, 1.0e6), (20, 1.0e6)])
+
+
+def test_error_sign():
+    assert trim_bench.error_pct(1.01e6) == pytest.approx(1.0)
+    assert trim_bench.error_pct(0.98e6) == pytest.approx(-2.0)
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    runner = trim_bench.Runner(tmp_path, header, tmp_path / "cells.spice", {"res": "typ", "process": "tt"})
+    with pytest.raises(trim_bench.BenchError):
+        runner._header(27, 1.8)
+
+
+def test_incomplete_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert trim_bench.main(["trim"]) == 1
+
+
+def test_header_gets_a_reachable_sheet_line(tmp_path):
+    params = tmp_path / "parameters_res_nom.spice"
+    params.write_text(".param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*0.0}\n.param other = 1\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {params}\n.temp 125\n.param vdd=1.98\n")
+    runner = trim_bench.Runner(tmp_path, header, tmp_path / "cells.spice", {"res": "typ", "process": "tt"})
+    text = runner._header(27, 1.8)
+    assert ".temp 27" in text and ".param vdd=1.8" in text
+    copy = tmp_path / "parameters_res.spice"
+    assert str(copy) in text and str(params) not in text
+    assert copy.read_text().startswith(".param sw_sky130_fd_pr__res_xhigh_po_rs={2000.0")
+
+
+def test_header_without_resistor_parameters_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    runner = trim_bench.Runner(tmp_path, header, tmp_path / "cells.spice", {"res": "typ", "process": "tt"})
+    with pytest.raises(trim_bench.BenchError):
+        runner._header(27, 1.8)
