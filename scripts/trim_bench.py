@@ -26,8 +26,8 @@ CODES = 64
 FIT_CODES = (16, 48)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-STOP = 14e-6
-WINDOW = 7e-6
+STOP = 11e-6
+WINDOW = 5e-6
 LONE_TOLERANCE = 1e-3
 
 # RES_XHIGH_PO CARD
@@ -120,11 +120,17 @@ class Runner:
         found = re.findall(r"(?m)^\.include\s+(\S*parameters_res_\w+\.spice)\s*$", text)
         if len(found) != 1:
             raise BenchError("the signoff header does not include exactly one resistor parameter file")
+        if not re.search(r"(?m)^\.param\s+corner_factor\s*=\s*1\s*$", text) or \
+                not re.search(r"(?m)^\.param\s+MC_PR_SWITCH\s*=\s*0\s*$", text):
+            raise BenchError("the header's corner factor or process variation switch is not the one the copy assumes")
         kit_text = Path(found[0]).read_text()
-        copy_text, lines = re.subn(r"(?m)^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*",
-                                   ".param sw_sky130_fd_pr__res_xhigh_po_rs=", kit_text)
-        if lines != 1:
-            raise BenchError(f"{found[0]} does not set the res_xhigh_po sheet resistance once")
+        line = re.findall(r"(?m)^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([\d.]+)\+corner_factor\*(-?[\d.]+)\}.*$", kit_text)
+        if len(line) != 1:
+            raise BenchError(f"{found[0]} does not set the res_xhigh_po sheet resistance once, in the expected form")
+        # a plain number, since alterparam also misses a value in braces
+        sheet = float(line[0][0]) + float(line[0][1])
+        copy_text = re.sub(r"(?m)^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=.*$",
+                           f".param sw_sky130_fd_pr__res_xhigh_po_rs={sheet:g}", kit_text)
         copy = self.folder / "parameters_res.spice"
         copy.write_text(copy_text)
         return text.replace(found[0], str(copy))

@@ -68,15 +68,16 @@ def test_incomplete_environment_fails(monkeypatch):
 
 def test_header_gets_a_reachable_sheet_line(tmp_path):
     params = tmp_path / "parameters_res_nom.spice"
-    params.write_text(".param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*0.0}\n.param other = 1\n")
+    params.write_text(".param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*300.0} + process_mc_factor\n"
+                      ".param other = 1\n")
     header = tmp_path / "header.spice"
-    header.write_text(f".include {params}\n.temp 125\n.param vdd=1.98\n")
+    header.write_text(f".param corner_factor=1\n.param MC_PR_SWITCH=0\n.include {params}\n.temp 125\n.param vdd=1.98\n")
     runner = trim_bench.Runner(tmp_path, header, tmp_path / "cells.spice", {"res": "typ", "process": "tt"})
     text = runner._header(27, 1.8)
     assert ".temp 27" in text and ".param vdd=1.8" in text
     copy = tmp_path / "parameters_res.spice"
     assert str(copy) in text and str(params) not in text
-    assert copy.read_text().startswith(".param sw_sky130_fd_pr__res_xhigh_po_rs={2000.0")
+    assert copy.read_text().startswith(".param sw_sky130_fd_pr__res_xhigh_po_rs=2300\n")
 
 
 def test_header_without_resistor_parameters_fails(tmp_path):

@@ -1,0 +1,117 @@
+* trim DAC: charging current at all 64 codes over the ramp
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+xladder vdd 0 en vref fc_ladder
+xota vdd 0 vref fb vg pg fc_ota
+xiref vdd 0 en vg fb pg fc_iref
+
+* TRIM PINS
+vt0 t0_drive 0 0
+vt1 t1_drive 0 0
+vt2 t2_drive 0 0
+vt3 t3_drive 0 0
+vt4 t4_drive 0 0
+vt5 t5_drive 0 0
+rt0 t0_drive t0 1k
+rt1 t1_drive t1 1k
+rt2 t2_drive t2 1k
+rt3 t3_drive t3 1k
+rt4 t4_drive t4 1k
+rt5 t5_drive t5 1k
+
+* CHARGE PATH
+* PHA is held on, so IOUT reaches CA through its steering switch, and CB
+* stays discharged. vramp stands for the ramp on CA.
+xtrim vdd 0 en pg t0 t1 t2 t3 t4 t5 iout fc_trim
+xswitches vdd 0 iout ca cb pha pha_b phb phb_b fc_switches
+xcaps ca cb 0 fc_caps
+vpha pha_drive 0 {vdd}
+vphb phb_drive 0 0
+rpha pha_drive pha 1k
+rphab 0 pha_b 1k
+rphb phb_drive phb 1k
+rphbb pha_drive phb_b 1k
+vramp ca 0 pwl(0 0 1 {vdd / 3} 1.1 {ramp_top})
+
+.param ramp_top = {vdd / 3 + 0.05}
+.csparam ramp_top = {ramp_top}
+.csparam logic_high = {vdd}
+.save i(vramp) v(vref) v(fb)
+
+.control
+set num_threads=1
+
+* Every code starts from a fresh operating point. Either gmin or source
+* stepping can leave the timing resistor in fc_iref at a false point of
+* hundreds of volts, with PG near -1 V (seen at ss, -40 C in two mismatch
+* samples, at different codes for the two methods). A code is therefore run
+* with source stepping and, if FB does not sit on VREF, once more with gmin
+* stepping. A code that fails both voids the run.
+option gminsteps=0
+
+* CODE SWEEP
+* The ramp on CA passes VDD/3, the design value of VREF, at 1 s and ends at
+* VREF + 50 mV, so the capacitors take only picoamperes. A slow transient
+* stands in for a DC sweep, which needs gmin stepping at most points here
+* and runs five times slower. A code's charging current is its mean over
+* the ramp from 0 to VREF.
+let codes = 64
+let current = vector(codes)
+let code = 0
+while code < codes
+  let bits = code
+  let bit = 0
+  while bit < 6
+    let level = logic_high * (bits - 2 * floor(bits / 2))
+    alter vt$&bit dc = $&level
+    let bits = floor(bits / 2)
+    let bit = bit + 1
+  end
+  tran 0.1 1.1 0 0.1
+  let loop_error = abs(v(fb)[0] - v(vref)[0])
+  if loop_error > 0.01
+    destroy $curplot
+    option gminsteps=10
+    tran 0.1 1.1 0 0.1
+    option gminsteps=0
+    let loop_error = abs(v(fb)[0] - v(vref)[0])
+    if loop_error > 0.01
+      echo "Error: bias loop off its operating point at code $&code"
+    end
+  end
+  set sweep = $curplot
+  let charge = i(vramp)
+  let vref_end = v(vref)[length(v(vref)) - 1]
+  meas tran mean_current avg charge from=0 to=0.999
+  setplot const
+  let current[code] = {$sweep}.mean_current
+  if code = 27
+    let code27 = current[code]
+  end
+  if code = 63
+    let ramp_change = 100 * ({$sweep}.charge[0] - {$sweep}.charge[length({$sweep}.charge) - 1]) / current[code]
+    let vref_v = {$sweep}.vref_end
+  end
+  destroy $sweep
+  let code = code + 1
+end
+
+* FIGURES
+let nominal = (current[0] + current[63]) / 2
+let steps = 100 * (current[1, 63] - current[0, 62]) / nominal
+let span_ratio = current[63] / current[0]
+let max_step_pct = vecmax(steps)
+let min_step_pct = vecmin(steps)
+let iout_code27_ua = 1e6 * code27
+echo "vref_v = $&vref_v"
+echo "span_ratio = $&span_ratio"
+echo "max_step_pct = $&max_step_pct"
+echo "min_step_pct = $&min_step_pct"
+echo "code63_ramp_change_pct = $&ramp_change"
+echo "iout_code27_ua = $&iout_code27_ua"
+.endc
+
+.end

@@ -1,0 +1,58 @@
+* bias loop stability
+* OTA loop broken for AC at the pass-device gate, closed for DC
+
+* SUPPLIES
+Vladder vdd_ladder 0 {vdd}
+Vota vdd_ota 0 {vdd}
+Viref vdd_iref 0 {vdd}
+Vfixture vdd_fixture 0 {vdd}
+Ven en_source 0 {vdd}
+Ren en_source en 1k
+
+* BIAS CORE
+Xladder vdd_ladder 0 en vref fc_ladder
+Xota vdd_ota 0 vref fb vg_return pg fc_ota
+Xiref vdd_iref 0 en vg_drive fb pg fc_iref
+
+* LOOP BREAK
+* The inductor closes the loop at DC and opens it from 1 Hz up. The
+* capacitor drives the pass-device gate with the test signal.
+Lbreak vg_return vg_drive 1e9
+Cinject vg_drive vg_test 1
+Vtest vg_test 0 dc 0 ac 1
+
+* OTA OUTPUT LOAD
+* A second fc_iref gives the OTA output the gate load of the pass device and
+* the start-up sensor that it drives in the closed loop
+Vreplica vdd_replica 0 {vdd}
+Xreplica vdd_replica 0 en vg_return fb_replica pg_replica fc_iref
+
+* PG LOAD
+XMpgload pgload pg vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=399 m=399 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Vpgload pgload 0 {vdd/2}
+
+* VREF LOAD
+XMcompa vdd_fixture vref vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcompb vdd_fixture vref vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.control
+set num_threads=1
+save vg_return vg_drive fb vref i(Viref)
+op
+let op_iref_ua = -i(Viref) * 1e6
+let op_fb_minus_vref_mv = (v(fb) - v(vref)) * 1e3
+print op_iref_ua op_fb_minus_vref_mv
+ac dec 40 1 1g
+
+let gain = vdb(vg_return) - vdb(vg_drive)
+let phase = cph(v(vg_return) / v(vg_drive)) * 180 / pi
+meas ac loop_gain_db find gain at=1
+meas ac phase_dc find phase at=1
+meas ac ugf when gain=0 fall=1
+meas ac phase_ugf find phase at=$&ugf
+
+let ugf_khz = ugf / 1e3
+let phase_margin_deg = 180 - (phase_dc - phase_ugf)
+print loop_gain_db ugf_khz phase_margin_deg
+.endc
+.end

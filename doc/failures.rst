@@ -1,0 +1,130 @@
+Design failures
+===============
+
+Each entry is a failure met while building the design, with its cause and the fix.
+
+alterparam could not reach the kit's sheet resistance
+-----------------------------------------------------
+
+The drift bench restores the res_xhigh_po body coefficient by changing
+``sw_sky130_fd_pr__res_xhigh_po_rs`` at the run's temperature. ``alterparam``
+reported the parameter as not found, and a ``.param`` of the same name in the
+deck, before or after the kit's files, left the resistance unchanged.
+
+- Cause: ngspice's ``alterparam`` matches ``name=`` with no space before the
+  sign, and the kit's parameter file writes ``name = value``.
+- Fix: the bench points its header at a run-time copy of the corner's resistor
+  parameter file, in the run folder, that differs only in that spacing.
+  ``alterparam`` then reaches the line, and a lone 0.35 x 10 um resistor read
+  57.38 kohm at 125 C against 57.38 kohm from the card.
+
+The timing resistor settled at hundreds of volts
+------------------------------------------------
+
+The first whole-circuit runs at codes 16 and 48 gave no clock. The operating
+point had FB at 21 V and the res_generic_po chain at -447 V, with 5.4 mA
+circulating through the timing resistor and the FB pull-down.
+
+- Cause: the kit's res_xhigh_po body resistance is ``rbody`` times
+  ``1 - bp2 + bp2*sqrt(1 + (bq2*|V|*Efac)^2)`` with a negative ``bp2``. Above
+  about 130 V across a 20 um body the factor turns negative, and a direct Newton
+  start can land on that branch of a loop that contains the resistor. With the
+  resistor foot opened by EN the whole chain floated and FB read 27 kV.
+- Fix: EN low now opens the pass device's drain and holds FB at VSS, so the
+  chain never floats, and every simulation starts with gmin stepping
+  (``noopiter``), which follows the low-voltage branch. The bias bench reports
+  FB - VREF, so a false operating point shows as a missed figure.
+
+Native pass device conducting with EN low
+-----------------------------------------
+
+With EN low and VG at VSS, about 0.95 uA still flowed from PG through the pass
+device into the timing resistor.
+
+- Cause: nfet_03v3_nvt has a negative threshold without body bias, so it
+  conducts at VGS = 0.
+- Fix: an lvt PMOS switch in the pass device's drain, off while EN is low. It
+  drops 9 mV at tt and 23 mV at slow_cold.
+
+Start-up pull-up current
+------------------------
+
+The first start-up pull-up (pfet_01v8, w=0.42, l=20, gate on the inverted
+enable) drew about 0.5 uA while running. A longer device has no model in the
+kit. The pull-up is now gated by VG through a series device, which brings the
+standing current to about 30 nA.
+
+OTA phase margin
+----------------
+
+With the larger OTA input pair the load-mirror pole sat near 4 MHz while the
+loop crossed at 9 MHz, for 24 degrees of margin. A 1.5 pF MIM capacitor on the
+OTA output brings the crossover to about 0.5 MHz and the margin to 81 to 85
+degrees.
+
+OTA gain under 60 dB
+--------------------
+
+A five-transistor OTA reaches 41 to 45 dB in the loop, against the 60 dB that
+the drift budget assumes. Input pair lengths from 2 to 20 um and load lengths
+from 4 to 20 um were tried. The output conductance of the kit's devices at the
+drain voltages that headroom allows sets the limit. The error it leaves is
+measured directly as FB - VREF on the bias bench (under 0.1 mV at tt, 1.3 mV at
+fast_hot on 1.62 V, 0.24% of I_R). This item stays open in the pending list.
+
+Wide mirror devices carry the wrong current
+-------------------------------------------
+
+A single ``w=56 l=4`` tail carried 1.78 uA instead of the 2.9 uA of 56 units,
+about a third low, because of the kit's narrow-width terms. Every PG mirror is
+now written as ``w=1`` units with the kit's multiplier, which gives the exact
+ratio.
+
+Comparator delay
+----------------
+
+The first comparator took 89 ns from the ramp crossing to its output. The load
+mirror (nfet_01v8, w=4, l=20) has about 455 fF of gate capacitance at about
+10 uS, so the mirrored side lags by tens of ns. A tail of 100 units brought the
+delay to 63 to 72 ns. A shorter load raises the input-referred flicker noise of
+the NMOS load, so the delay is kept and R is centred with it.
+
+Comparator pair in triode at tt
+-------------------------------
+
+With w=2, l=20 loads the load diode sat at 0.97 V, leaving the input pair
+62 mV of Vsd and a -19 mV offset. Loads of w=4 fix it at no flicker cost,
+because gm squared over WL is unchanged in strong inversion.
+
+Comparator without a trip point at fast_hot
+-------------------------------------------
+
+With the pair's wells on the tail node, the lvt pair needs only about 0.23 V of
+VSG at ff and 125 C, so the tail sat at the mirror's gate voltage and the bench
+found no trip point. The pair's wells now go to VDD, which leaves 189 mV of
+pair Vsd at fast_hot and 329 mV of tail Vsd at slow_cold.
+
+Off trim units leaking into IOUT
+--------------------------------
+
+With a single series switch per unit, an unselected unit's drain floated up to
+VDD and the off lvt switch leaked 2.9 nA at tt and 0.87 uA at ff and 125 C, so
+the span fell to 1.80 at tt. Each unit now has a second lvt switch that steers
+it to VSS while its bit is off, so every off switch sees a negative VSG.
+
+Trim monotonicity under mismatch
+--------------------------------
+
+With a ``w=1 l=4`` mirror unit (5.6 to 6.3% current mismatch at 52 nA) the
+major-carry step had a sigma of about 0.48 LSB. At tt the smallest of 8 samples
+was +0.042%, and one sample at slow_cold stepped backwards (-0.22%). The unit
+is now ``w=1 l=8`` (3.7%) for the trim, the PG diode and every mirror on PG.
+
+DAC bench convergence
+---------------------
+
+A DC sweep of the ramp voltage through the trim mirror and steering switch
+needed gmin stepping at almost every point. The bench now ramps CA in a slow
+transient, which is about six times cheaper. ``meas ... to=$&var`` is not
+substituted inside ``.control``, so the window ends at a breakpoint at a
+literal time instead.
