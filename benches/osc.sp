@@ -20,7 +20,7 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 clk feldspar_clock
 cload clk 0 200f
 
 .save v(clk) i(vdd)
-.tran 1n 14u 0 4n
+.tran 1n 14u 0 2n
 
 .control
 run

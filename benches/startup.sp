@@ -21,22 +21,32 @@ rt0 0 trim0 1k
 xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 clk feldspar_clock
 cload clk 0 200f
 
-.save v(clk) v(en) v(xdut.phb)
-.tran 1n 14u 0 4n
-
-* LATCH STATE AT ENABLE
-.meas tran t_enable when v(en)='vdd/2' rise=1
-.meas tran t_phb when v(xdut.phb)='0.9*vdd' rise=1
-.meas tran latch_resolve_ns param='(t_phb - t_enable)*1e9'
-.meas tran t_fourth when v(clk)='vdd/2' rise=4
+.save v(clk) v(en) v(vdd) v(xdut.phb)
+.tran 1n 14u 0 2n
 
 .control
 run
 wrdata startup.dat v(clk)
+
+* LATCH STATE AT ENABLE
+* Measured in control mode: a deck .meas with param= fails after alterparam
+* and reset.
+let half = v(vdd)[0] / 2
+let full = 0.9 * v(vdd)[0]
+set half = "$&half"
+set full = "$&full"
+meas tran t_enable when v(en)=$half rise=1
+meas tran t_phb when v(xdut.phb)=$full rise=1
+let latch_resolve_ns = (t_phb - t_enable) * 1e9
+print latch_resolve_ns
+
+* SECOND RUN, EN DROPPED
+meas tran t_fourth when v(clk)=$half rise=4
 let drop = t_fourth + 3n
-alterparam tdrop = $&drop
+set drop = "$&drop"
+alterparam tdrop=$drop
 reset
 run
-wrdata drop.dat v(clk)
+wrdata drop.dat v(clk) v(en)
 .endc
 .end

@@ -128,3 +128,16 @@ needed gmin stepping at almost every point. The bench now ramps CA in a slow
 transient, which is about six times cheaper. ``meas ... to=$&var`` is not
 substituted inside ``.control``, so the window ends at a breakpoint at a
 literal time instead.
+
+Ringing and step size in whole-circuit transients
+-------------------------------------------------
+
+At ff and code 6 one trim run measured 1.31 MHz where codes 5 and 4 gave
+0.99 and 0.98 MHz. Q fell for 2 ns half-way up a ramp, and the latch nodes
+alternated by about 0.2 V from one time step to the next.
+
+- Cause: trapezoidal integration rings on the fast latch and driver nodes.
+- Fix: Gear integration for every run. The same deck then gave ten even periods
+  and ran faster. The frequency still moves with the largest time step
+  (1.0026, 1.0036, 1.0072 and 1.0091 MHz at 1, 2, 4 and 8 ns), so whole-circuit
+  transients use a 2 ns limit, within 0.1% of the 1 ns result.

@@ -116,18 +116,20 @@ def first_valid_edge(time, clock, vdd, enable_time):
     raise MeasureError("no period within 1% of the settled one")
 
 
-def shortest_pulse(time, clock, vdd):
-    """The shortest high pulse, and whether CLK ends low."""
+def shortest_pulse(time, clock, vdd, since=None):
+    """The shortest high pulse that ends after since, and whether CLK ends low."""
     rises = crossings(time, clock, vdd / 2, True)
     falls = crossings(time, clock, vdd / 2, False)
     if clock[0] >= vdd / 2:
         rises = np.concatenate([[time[0]], rises])
-    if len(rises) == 0:
-        raise MeasureError("CLK never rises")
     widths = []
     for rise in rises:
         after = falls[falls > rise]
-        widths.append((after[0] if len(after) else time[-1]) - rise)
+        fall = after[0] if len(after) else time[-1]
+        if since is None or fall > since:
+            widths.append(fall - rise)
+    if not widths:
+        raise MeasureError("no CLK high pulse ends after the enable falls")
     return min(widths), bool(clock[-1] < 0.1 * vdd)
 
 
@@ -136,8 +138,11 @@ def startup(run_path, drop_path, vdd, enable_time):
     first, period = first_valid_edge(time, clock, vdd, enable_time)
     found = cycles(time, clock, vdd, enable_time)
     high = np.mean([cycle[2] for cycle in found[-SETTLED_CYCLES:]])
-    time, clock = read_table(drop_path, (0, 1))
-    width, ends_low = shortest_pulse(time, clock, vdd)
+    time, clock, enable = read_table(drop_path, (0, 1, 3))
+    drops = crossings(time, enable, vdd / 2, False)
+    if len(drops) != 1:
+        raise MeasureError(f"EN falls {len(drops)} times in the second run, once expected")
+    width, ends_low = shortest_pulse(time, clock, vdd, drops[0])
     return {"first_edge_us": first * 1e6, "period_us": period * 1e6, "shortest_pulse_ns": width * 1e9,
             "shortest_pulse_ratio": width / high, "clk_ends_low": int(ends_low)}
 

@@ -88,9 +88,12 @@ def error_pct(frequency, target=TARGET_HZ):
     return 100 * (frequency / target - 1)
 
 
-def timing_resistor_pieces():
-    """(w, l) of each res_xhigh_po in the timing resistor."""
-    text = (ROOT / "spice" / "fc_iref.spice").read_text()
+def timing_resistor_pieces(netlist):
+    """(w, l) of each res_xhigh_po in fc_iref as simulated."""
+    found = re.search(r"(?ims)^\.subckt\s+fc_iref\b.*?^\.ends", Path(netlist).read_text())
+    if not found:
+        raise BenchError(f"{netlist} holds no fc_iref")
+    text = found[0]
     pieces = [(float(width), float(length)) for width, length in
               re.findall(r"(?im)^x\S*\s.*res_xhigh_po\s.*?\bw=([\d.]+)\s+l=([\d.]+)", text)]
     if not pieces:
@@ -141,7 +144,7 @@ class Runner:
             raise BenchError(f"code {code} is out of range")
         self.count += 1
         name = f"run{self.count:02d}_code{code}_{temp:g}C_{vdd:g}V" + ("" if correct else "_raw")
-        lone = timing_resistor_pieces()[0]
+        lone = timing_resistor_pieces(self.netlist)[0]
         sheet = SHEET[self.corner["res"]]
         bits = "\n".join(f"rt{bit} {'trim_hi' if code >> bit & 1 else '0'} trim{bit} 1k" for bit in range(6))
         alter = (f"alterparam sw_sky130_fd_pr__res_xhigh_po_rs = {corrected_sheet(sheet, temp):.6f}\nreset\n"
@@ -160,7 +163,7 @@ cload clk 0 200f
 xlone lone 0 0 sky130_fd_pr__res_xhigh_po w={lone[0]:g} l={lone[1]:g}
 ilone 0 lone 1u
 .save v(clk) v(lone) i(vdd)
-.tran 1n {STOP:g} 0 4n
+.tran 1n {STOP:g} 0 2n
 .control
 {alter}run
 meas tran lone_volts avg v(lone) from=1u to=2u
@@ -198,8 +201,11 @@ wrdata {name}.dat v(clk) i(vdd)
         self.lone_error = 100 * deviation
 
 
-def trim(runner):
-    """Trim at 27 C and 1.8 V: the fitted code, then single steps while they help. Returns (code, frequency, tried)."""
+def trim(runner, refine=True):
+    """Trim at 27 C and 1.8 V: the fitted code, then single steps while they help.
+
+    Returns the code, its frequency, every (code, frequency) run and the fitted code.
+    """
     tried = {}
 
     def at(code):
@@ -209,7 +215,7 @@ def trim(runner):
 
     estimate = fit_code([(code, at(code)) for code in FIT_CODES])
     code = min(max(round(estimate), 0), CODES - 1)
-    while True:
+    while refine:
         error = abs(error_pct(at(code)))
         step = -1 if at(code) > TARGET_HZ else 1
         if not 0 <= code + step < CODES or abs(error_pct(at(code + step))) >= error:
@@ -234,7 +240,9 @@ def main(argv=None):
     try:
         corner = corner_from_environment()
         runner = Runner(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner)
-        code, trimmed, tried, estimate = trim(runner)
+        # The drift bench keeps the rounded fitted code, which is within one code
+        # of the best; the trim bench steps to the best and judges its neighbours.
+        code, trimmed, tried, estimate = trim(runner, refine=arguments.bench == "trim")
         print(f"fitted_code = {estimate:.2f}")
         print(f"code = {code}")
         if arguments.bench == "trim":
@@ -248,9 +256,11 @@ def main(argv=None):
             print(f"trimmed_freq_mhz = {trimmed / 1e6:.6f}")
             print(f"drift_pct = {100 * (moved / trimmed - 1):.4f}")
             print(f"lone_resistor_error_pct = {runner.lone_error:.4f}")
-            raw_trimmed = runner.frequency(code, TRIM_TEMP, TRIM_VDD, correct=False)
-            raw_moved = runner.frequency(code, corner["temp"], corner["vdd"], correct=False)
-            print(f"drift_uncorrected_pct = {100 * (raw_moved / raw_trimmed - 1):.4f}")
+            # The uncorrected drift gates nothing, so mismatch samples skip it.
+            if not os.environ.get("SIGNOFF_SEED"):
+                raw_trimmed = runner.frequency(code, TRIM_TEMP, TRIM_VDD, correct=False)
+                raw_moved = runner.frequency(code, corner["temp"], corner["vdd"], correct=False)
+                print(f"drift_uncorrected_pct = {100 * (raw_moved / raw_trimmed - 1):.4f}")
     except (BenchError, clock.MeasureError, subprocess.TimeoutExpired, KeyError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1

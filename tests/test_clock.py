@@ -115,3 +115,45 @@ def test_main_fails_without_supply(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert clock.main(["osc", "--start", "0"]) == 1
+
+
+def test_pulses_before_the_enable_drop_are_not_counted():
+    time = np.arange(0, 4e-6, 0.25e-9)
+    clk = np.zeros_like(time)
+    clk[(time >= 0.2e-6) & (time < 0.3e-6)] = VDD  # start-up pulse
+    clk[(time >= 1.0e-6) & (time < 1.5e-6)] = VDD  # EN falls inside this one
+    width, _ = clock.shortest_pulse(time, clk, VDD, since=1.003e-6)
+    assert width == pytest.approx(0.5e-6, abs=1e-9)
+    width, _ = clock.shortest_pulse(time, clk, VDD)
+    assert width == pytest.approx(0.1e-6, abs=1e-9)
+
+
+def test_startup_figures(tmp_path):
+    time, clk = square([1.2e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6], 0.5, start=2e-6)
+    write(tmp_path / "startup.dat", time, clk)
+    enable = np.where(time < 5.203e-6, VDD, 0.0)
+    cut = np.where(time < 5.7e-6, clk, 0.0)
+    write(tmp_path / "drop.dat", time, cut, time, enable)
+    figures = clock.startup(tmp_path / "startup.dat", tmp_path / "drop.dat", VDD, 1e-6)
+    assert figures["first_edge_us"] == pytest.approx(2.2, rel=1e-3)
+    assert figures["shortest_pulse_ratio"] == pytest.approx(1.0, rel=1e-2)
+    assert figures["clk_ends_low"] == 1
+
+
+def test_startup_runt_is_seen(tmp_path):
+    time, clk = square([1.0e-6] * 6, 0.5, start=2e-6)
+    write(tmp_path / "startup.dat", time, clk)
+    enable = np.where(time < 5.003e-6, VDD, 0.0)
+    cut = np.where(time < 5.006e-6, clk, 0.0)
+    write(tmp_path / "drop.dat", time, cut, time, enable)
+    figures = clock.startup(tmp_path / "startup.dat", tmp_path / "drop.dat", VDD, 1e-6)
+    assert figures["shortest_pulse_ns"] == pytest.approx(6.0, abs=1.0)
+    assert figures["shortest_pulse_ratio"] < 0.05
+
+
+def test_startup_without_enable_drop_fails(tmp_path):
+    time, clk = square([1.0e-6] * 6, 0.5, start=2e-6)
+    write(tmp_path / "startup.dat", time, clk)
+    write(tmp_path / "drop.dat", time, clk, time, np.full_like(time, VDD))
+    with pytest.raises(clock.MeasureError):
+        clock.startup(tmp_path / "startup.dat", tmp_path / "drop.dat", VDD, 1e-6)

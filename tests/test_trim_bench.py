@@ -86,3 +86,21 @@ def test_header_without_resistor_parameters_fails(tmp_path):
     runner = trim_bench.Runner(tmp_path, header, tmp_path / "cells.spice", {"res": "typ", "process": "tt"})
     with pytest.raises(trim_bench.BenchError):
         runner._header(27, 1.8)
+
+
+def test_timing_resistor_pieces_come_from_fc_iref(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other A B\nXR1 A B 0 sky130_fd_pr__res_xhigh_po w=0.35 l=9\n.ends\n"
+                       ".subckt fc_iref VDD VSS EN VG FB PG\nXRX0 FB rt1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=16.795\n"
+                       "XRG0 rt1 VSS sky130_fd_pr__res_generic_po w=2 l=98.33\n.ends fc_iref\n")
+    assert trim_bench.timing_resistor_pieces(netlist) == [(1.41, 16.795)]
+
+
+def test_timing_resistor_pieces_missing_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt fc_iref VDD VSS EN VG FB PG\nXRG0 FB VSS sky130_fd_pr__res_generic_po w=2 l=98\n.ends\n")
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.timing_resistor_pieces(netlist)
+    netlist.write_text("* nothing here\n")
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.timing_resistor_pieces(netlist)

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it. They
+worked concrete cases through it and reported faults with a failing case. A
+second reading of the plan added the cases marked R2. The table keeps each
+fault, what was done about it and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - Standard-threshold pfet_01v8 needs 1.18 to 1.28 V of VSG at -40 C, which
+       does not fit above VREF = 0.54 V at 1.62 V.
+     - blocks
+     - Every PMOS on the analog path is pfet_01v8_lvt.
+     - bias bench ``tail_vsd_mv`` at every corner and at 1.62 V (rows
+       ``ota_tail_headroom`` and ``ota_tail_headroom_low_supply``);
+       comparator_noise ``tail_vsd_mv``
+   * - DR2
+     - The OTA output rises only 0.2 to 0.3 V above VREF at ff, 125 C and
+       1.62 V, too little for an lvt or regular NMOS pass gate.
+     - blocks
+     - Native nfet_03v3_nvt pass device, OTA pair in moderate inversion.
+     - bias bench ``fb_minus_vref_mv`` and ``ota_out_vsd_mv`` at every corner
+       and at 1.62 V (rows ``bias_fb_error``, ``bias_fb_error_low_supply``,
+       ``ota_output_headroom``, ``ota_output_headroom_low_supply``)
+   * - DR3
+     - A PMOS steering switch turns the mirror into a common-gate stage on the
+       ramp, and a dac bench at IOUT = VREF/2 would hide it.
+     - blocks
+     - NMOS steering switches gated to VDD. The dac bench drives IOUT through
+       fc_switches from 0 to VREF + 50 mV at the corner's supply.
+     - dac bench ``code63_ramp_change_pct`` at every corner (row
+       ``trim_ramp_change``)
+   * - DR4
+     - R = 120 kohm and C = 4.12 pF put typical near code 34, and the kit's
+       passive spread leaves the slow corner short of 1 MHz at code 63.
+     - blocks
+     - R is centred from whole-circuit runs with the real loop delay and
+       timing node (93 kohm), res_generic_po is 2 um wide and MIM units are
+       15.66 um.
+     - trim bench prints ``code``; row ``trim_code_margin`` holds it from 2 to
+       61 at every corner
+   * - DR5
+     - ngspice drops the res_xhigh_po body coefficient, so the drift rows
+       would fail at both ends for a simulator reason.
+     - blocks
+     - The drift bench restores the card's coefficient with ``alterparam``,
+       checks a lone resistor against the card formula in the same run and
+       fails beyond 0.1%, and prints the uncorrected drift ungated.
+     - drift bench (``lone_resistor_error_pct``, ``drift_uncorrected_pct``)
+   * - DR6
+     - The drift stack is 3.2 to 3.8% one-sided at 125 C and 1.62 V, and 40 dB
+       of OTA gain leaves a 1% current error.
+     - costs margin
+     - R_generic/R_xhigh of 2.75 from the card. The OTA reaches only 41 to
+       45 dB, so its error is measured as FB - VREF instead, and the 60 dB
+       budget stays open.
+     - loop bench ``loop_gain_db`` (row ``ota_gain``, pending); bias bench
+       ``fb_minus_vref_mv``; drift rows
+   * - DR7
+     - Block-only model parameters miss the timing node's extra capacitance
+       and the latch and driver delay.
+     - costs margin
+     - Not built yet. The model bench will fit C_node and t_d from a
+       charge-path simulation at two codes.
+     - pending (model)
+   * - DR8
+     - At EN rising a symmetric NAND latch can sit at mid-rail, and EN falling
+       3 ns after a CLK rise sends a runt to the readout.
+     - costs margin
+     - The latch's enable input forces Q low. The latch also makes RUN, an
+       enable that follows EN only while Q is low, and every other block takes
+       RUN as its enable, so a high phase always runs to its end.
+     - startup bench ``latch_resolve_ns`` (row ``latch_resolve``) and
+       ``shortest_pulse_ratio`` (row ``no_runt``)
+   * - DR9
+     - fc_freq_check released from reset while REF is high sees a false edge;
+       windows across EN low report short counts; a 12-bit counter wraps below
+       318 Hz.
+     - costs margin
+     - Not built yet. The pending row carries the rules.
+     - pending (logic)
+   * - DR10
+     - The jitter estimate at slow_cold is over the 0.02% stretch row with
+       180 uV of comparator noise and a 1.26 V/us slope.
+     - minor
+     - The jitter bench takes the slope from the corner's VREF and charge time.
+     - jitter bench at every corner
+   * - DR11
+     - Extracted whole-circuit transients could take over 20 s of CPU each.
+     - costs margin
+     - Each transient stops three periods after it settles. One schematic
+       transient is timed and recorded in the README.
+     - README, CI time
+   * - R2-1
+     - In fc_freq_check, EN low stops CLK, so a synchroniser clocked by CLK
+       never sees EN low. PASS and the open window survive a trim change, and
+       a window that spans EN low can pass a clock 22% fast.
+     - costs margin
+     - Not built yet. The checker's rule is set down in the pending row: EN low
+       resets the whole checker asynchronously (count, window, VALID and the
+       REF flops to 1), with release synchronised to CLK, and its bench stops
+       CLK while EN is low.
+     - pending (logic)
+
+Cases that were worked and hold: the charge shared between IOUT and the next
+capacitor cancels over a half period; the comparator kickback on VREF mostly
+cancels against the gate-charge release on the timing node; the bias loop's
+phase margin is 81 to 85 degrees in the loop bench.

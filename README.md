@@ -1,0 +1,131 @@
+# feldspar-clock
+
+feldspar-clock is a 1 MHz RC relaxation oscillator for SKY130. It clocks the
+readout of a sensor chip, so the part runs without a host clock. Two MIM
+capacitors are charged in turn by a trimmed copy of I = VREF/R, where VREF is a
+third of the supply and R is a poly resistor whose first-order temperature
+coefficient is cancelled. Each ramp is compared with the same VREF by its own
+long-channel PMOS-input comparator, which keeps flicker noise and offset drift
+off the threshold crossing. Because the charging current and the threshold both
+follow VREF, the supply cancels:
+
+    t_half = R * C_node / k + t_d,    k = (72 + TRIM) / 104
+
+Every block is transistors on the kit's devices, simulated in ngspice with
+junction areas and estimated wire loads. Nothing is drawn yet.
+
+```
+ VDD ─┬────────────┬───────────────┬─────────────────────────────────┐
+      │            │               │                                 │
+  ┌───┴─────┐ VREF ┌┴───────┐ VG ┌─┴───────┐  PG (bias line to every tail and the trim mirror)
+RUN┤fc_ladder├──┬─►┤ fc_ota ├───►┤ fc_iref ├──────┬──────────────────────────────┐
+  └─────────┘  │   └───▲────┘    └───┬─────┘      │                              │
+               │       └── FB ───────┘       ┌────┴────┐ TRIM[5:0]               │
+               │                             │ fc_trim │◄──────────              │
+               │                             └────┬────┘                         │
+               │                                  │ IOUT                         │
+               │                          ┌───────┴──────┐◄── PHA, PHB           │
+               │                          │ fc_switches  │    and complements    │
+               │                          └──┬────────┬──┘                       │
+               │                          CA │        │ CB   ┌─────────┐         │
+               │                             ├────────┼──────┤ fc_caps │         │
+               │   ┌────────────────┐        │        │      └─────────┘         │
+               ├──►┤ fc_comparator A├◄───────┘        │                          │
+               │   └───────┬────────┘                 │                          │
+               │   ┌───────┴────────┐                 │                          │
+               └──►┤ fc_comparator B├◄────────────────┘                          │
+                   └───────┬────────┘                                            │
+                   SETA, SETB ──► fc_latch ── Q ──► fc_outbuf ──► CLK            │
+                        EN ─────► fc_latch ── RUN ──► EN of every other block ───┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| EN | input | High runs the oscillator. Low ends the current high phase, then holds Q and CLK low, discharges both capacitors and powers every block down. |
+| TRIM0 to TRIM5 | input | Trim code, binary, TRIM0 is the LSB. Static while EN is high. |
+| CLK | output | Full-swing clock, designed into 200 fF |
+
+The latch makes RUN, an enable that follows EN only while Q is low, and every
+block but the latch takes RUN as its own EN. A high phase that is under way when
+EN falls therefore runs to its end, and no runt reaches the readout.
+
+## Running it
+
+The project needs the tools of the machine image: ngspice, the SKY130 PDK
+under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every
+figure against the specification. Python 3 with numpy, scipy and pytest is
+installed from `requirements.txt`.
+
+Run the oscillator at typical (code 100000) and print its frequency:
+
+    make osc
+
+Run the tests, the measurement tests and then `signoff run` on each
+configuration in `signoff/`:
+
+    make test
+
+`make netlists` types out the trim mirror from its generator. `.ci/run` checks
+that the committed netlist is the generated one, then runs `make test` and
+prints the open items.
+
+## Sign-off
+
+Only the last line `SIGNOFF PASS` of `signoff run` is signed off. While any row
+is open, the run ends with `SIGNOFF OPEN`, and every open item is listed with
+its reason in `signoff/pending`.
+
+The locked limits are copied from the specification into
+`signoff/feldspar_clock.limits.toml`. The project's own configuration
+`signoff/feldspar_clock.toml` adds the benches, the rows that keep the design
+review's cases and a planted fault.
+
+## Benches
+
+| Bench | Runs | Figures |
+|---|---|---|
+| osc | whole circuit, code 100000, 14 us | freq_mhz, duty_pct, idd_ua, valid_cycles |
+| startup | whole circuit from EN low; a second run drops EN 3 ns after the fourth CLK rise | first_edge_us, latch_resolve_ns, shortest_pulse_ratio, clk_ends_low |
+| bias | fc_ladder, fc_ota and fc_iref with a PG load, EN step | settle_us, fb_minus_vref_mv, tail_vsd_mv, ota_out_vsd_mv, pass_vds_mv |
+| loop | the reference loop broken at the pass-device gate | phase_margin_deg, loop_gain_db |
+| dac | fc_iref, fc_trim and fc_switches, CA ramped to VREF + 50 mV, 64 codes | span_ratio, max_step_pct, min_step_pct, code63_ramp_change_pct |
+| comparator_noise | one comparator at its trip point, .noise | flicker_corner_khz, noise_uvrms, delay_ns |
+| jitter | comparator and fc_ladder at the crossing, .noise 10 Hz to 10 MHz | period_jitter_pct (an estimate) |
+| trim | command bench: code search on transistors at 27 C and 1.8 V | code, best_error_pct |
+| drift | command bench: the same trim, then the row's temperature and supply | drift_pct, drift_uncorrected_pct |
+
+Until the phase-integrator model exists, the trim and drift benches find the
+code by a secant search on transistors. Two runs at codes 16 and 48 fit
+1/f = a/k + b, and the trim bench then steps from the fitted code while a step
+brings the frequency closer to 1 MHz.
+
+The jitter figure is an estimate. ngspice has no periodic noise analysis, so the
+rms noise at the comparator input, ladder included, is divided by the ramp
+slope, with two independent crossings in each period. The timing resistor's
+noise reaches the period through the charging current and is left out.
+
+ngspice runs the res_xhigh_po body as a behavioural resistor without the
+card's temperature coefficient. The drift bench restores it: it sets the sheet
+resistance at each run's temperature to the card's value (tc1 = -1.47e-3 -
+5e-7 x Rsheet from the corner's own sheet resistance, tc2 = 2.7e-6, from 25 C),
+checks a lone resistor against the card's formula in the same run and fails
+beyond 0.1%. It also prints the drift without the correction, which gates
+nothing.
+
+## Simulation time
+
+TIMING_NOTE
+
+## Documents
+
+- `doc/design_review.rst`: the faults found in the plan, their fixes and the
+  runs that cover them.
+- `doc/failures.rst`: design failures met on the way, with cause and fix.
