@@ -22,7 +22,7 @@ XRbottom inm 0 0 sky130_fd_pr__res_high_po w=1 l=3
 * PG FIXTURE
 * 104-unit diode as in fc_iref, fed with VREF/R at the typical R
 XMpg pg pg vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=104 m=104 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ipg pg 0 {vdd / 3 / 93e3}
+Ipg pg 0 {vdd / 3 / 105e3}
 
 * RAMP INPUT
 * DC and AC for the trip point and noise, the standard ramp in the transient
@@ -109,5 +109,29 @@ meas tran v_cross find v(inp) at=$&t_cross
 let cin_ff = q_in / v_cross * 1e15
 echo "cin_ff = $&cin_ff"
 echo "idd_ua = $&idd_ua"
+
+* RECOVERY
+* As in the oscillator: the input has settled 50 mV above the threshold, the
+* switch discharges it in about 10 ns, it rests at 0 V for the other half
+* period, then ramps again. OUT must fall well inside that rest, and the
+* delay on the next ramp is the one the loop sees.
+set halfv = $&half_out
+alterparam vin = 0
+reset
+let vhigh = v(inm)[0] + 0.05
+set vhigh = $&vhigh
+let rampend = 610e-9 + v(vdd_cmp)[0] / 2 / 1.2e6
+set rampend = $&rampend
+let vramp = v(vdd_cmp)[0] / 2
+set vramp = $&vramp
+alter @Vin[pwl] = [ 0 $vhigh 100n $vhigh 110n 0 610n 0 $rampend $vramp ]
+tran 0.1n 1.5u
+meas tran t_fall when v(out)=$halfv fall=1
+meas tran t_cross2 when v(inp)=v(inm) rise=1 from=600n
+meas tran t_out2 when v(out)=$halfv rise=1 from=600n
+let recovery_ns = (t_fall - 100e-9) * 1e9
+let delay_after_rest_ns = (t_out2 - t_cross2) * 1e9
+echo "recovery_ns = $&recovery_ns"
+echo "delay_after_rest_ns = $&delay_after_rest_ns"
 .endc
 .end

@@ -44,8 +44,12 @@ fault, what was done about it and the run that covers it now.
        passive spread leaves the slow corner short of 1 MHz at code 63.
      - blocks
      - R is centred from whole-circuit runs with the real loop delay and
-       timing node (93 kohm), res_generic_po is 2 um wide and MIM units are
-       15.66 um.
+       timing node (105 kohm), res_generic_po is 2 um wide and MIM units are
+       15.66 um. With the comparator's input capacitance now small and
+       steady, the kit's passive spread alone needs 57 of the 60 codes from
+       2 to 61: the trim runs at 105.5 kohm found codes 3, 28 and 61 at the
+       fast, typical and slow corners, so about one code is left at each
+       end.
      - trim bench prints ``code``; row ``trim_code_margin`` holds it from 2 to
        61 at every corner
    * - DR5
@@ -60,9 +64,15 @@ fault, what was done about it and the run that covers it now.
      - The drift stack is 3.2 to 3.8% one-sided at 125 C and 1.62 V, and 40 dB
        of OTA gain leaves a 1% current error.
      - costs margin
-     - R_generic/R_xhigh of 2.75 from the card. The OTA reaches only 41 to
+     - Lengths from the card. The slope of R(T) is nulled at 90 C, not 27 C
+       (R_generic/R_xhigh of 2.12), so that its -179 ppm/K at 27 C offsets
+       the drift of the rest of the loop, which the drift bench read as
+       -4.0% at 125 C, 1.62 V and +1.3% at -40 C, 1.98 V at tt with the slope
+       nulled at 27 C. The OTA reaches only 41 to
        45 dB, so its error is measured as FB - VREF instead, and the 60 dB
-       budget stays open.
+       budget stays open. The comparator alone takes 61 to 68 ns, against
+       20 ns for the whole loop; it moves by about 10% over temperature, and
+       the drift rows judge what that leaves (see doc/failures.rst).
      - loop bench ``loop_gain_db`` (row ``ota_gain``, pending); bias bench
        ``fb_minus_vref_mv``; drift rows
    * - DR7

@@ -141,3 +141,75 @@ alternated by about 0.2 V from one time step to the next.
   and ran faster. The frequency still moves with the largest time step
   (1.0026, 1.0036, 1.0072 and 1.0091 MHz at 1, 2, 4 and 8 ns), so whole-circuit
   transients use a 2 ns limit, within 0.1% of the 1 ns result.
+
+Comparator pair in triode while its input rests at 0 V
+------------------------------------------------------
+
+The drift runs at ss, 125 C, 1.62 V and at ff, 125 C, 1.62 V (crossings that
+the corners alone do not reach) gave -5.1% and 6.4 MHz. In the comparator
+bench at ff, 125 C, 1.62 V the pair had 43 mV of Vsd, an offset of -55 mV, and
+OUT rose 245 ns before the crossing.
+
+- Cause: the ``nfet_01v8`` mirror load, ``w=4 l=20``, needed a VGS of 0.89 V
+  for the 9 uA tail at ff and 125 C, which put the D1 node level with the
+  tail. With the input at 0 V the 70 um pair sat in triode, and its gate drew
+  charge from the timing node that moved with temperature: the input
+  capacitance was 354 fF at -40 C and 704 fF at 125 C at tt, a 4% swing of
+  C_node on its own.
+- Fix: an ``nfet_01v8_lvt`` load, ``w=6 l=14``, whose lower VGS and lower
+  flicker noise allow a shorter device, and a ``w=16 l=2`` pair, whose larger
+  VSG keeps it in saturation from 0 V up. The input capacitance is now 50 to
+  81 fF over the three corners, the offset -1.1 to -2.3 mV, and the pair keeps
+  385 mV of Vsd at ff, 125 C, 1.62 V. The bench now also rests the input at
+  0 V after a discharge before its second ramp, as in the oscillator, and
+  prints the recovery time and the delay after that rest.
+- The smaller input capacitance made the timing node 0.5 pF smaller, so R was
+  centred again, at 105.5 kohm.
+
+Comparator delay against the loop-delay budget
+----------------------------------------------
+
+The plan's budget is 20 ns for comparator, latch, driver and switch
+together. The comparator alone takes 61 to 68 ns on the standard ramp
+(comparator_noise bench, schematic, three corners).
+
+- Cause: the flicker corner of the mirror load, referred to the input, falls
+  as 1/L^2, while its gate area, which sets the mirror pole, grows as L^2.
+  At a fixed overdrive the mirror pole does not move with current: doubling
+  the tail current took the delay from 67.5 to 63.5 ns only.
+- Not fixed: the delay is constant to about 10% over temperature (60.4, 67.5
+  and 60.8 ns at -40, 27 and 125 C at tt), the trim takes out its typical
+  value, and the drift rows judge what is left. The budget stays open in
+  ``signoff/pending``.
+
+Sizing model against the comparator bench
+-----------------------------------------
+
+``scripts/size_comparator.py`` reads the flicker corner of the chosen sizes
+(pair ``w=16 l=2``, lvt load ``w=6 l=14``) as 12.6 kHz at tt; the
+comparator_noise bench, whose ``.noise`` runs the whole comparator, reads
+5.8 kHz at tt and 6.7 kHz at ss, -40 C.
+
+- Cause, in part: the model's white floor leaves out the second stage and
+  the bias, so it is lower than the bench's (31.5 against 41.7 nV/rtHz), and
+  its KF is fitted on lone devices with their bodies and drains at fixed
+  voltages. The rest of the gap was not traced.
+- Fix: none to the model. Its target, 13 kHz, is stated on its own scale,
+  and the bench judges the specification's 10 kHz at every corner.
+
+Drift at 125 C and 1.62 V
+-------------------------
+
+With the comparator above and the resistor's slope nulled at 27 C, the drift
+bench (schematic, nominal) read -3.96% at tt, -4.41% at ff and -3.38% at ss
+for 125 C, 1.62 V, and +1.29%, +1.79% and +1.45% for -40 C, 1.98 V.
+
+- Cause: the supply alone moves the frequency by -1.1% at 1.62 V and +1.1%
+  at 1.98 V (osc bench at tt, 27 C: 1.0277, 1.0393 and 1.0504 MHz), because
+  the loop delay follows 1/VREF. The rest of the loop, with the resistor's
+  curvature (+1.27% of R at 125 C), lowers the frequency by about 2.9% at
+  125 C and raises it by about 0.2% at -40 C.
+- Fix: the resistor's slope is nulled at 90 C instead (R_generic/R_xhigh of
+  2.12). Its -179 ppm/K at 27 C moves R by -0.39% at 125 C and +1.84% at
+  -40 C against 27 C, which the hand estimate puts at about -2.6% worst
+  at 125 C and about -2.1% at -40 C and 1.62 V. The drift rows judge it.

@@ -13,18 +13,32 @@ BOLTZMANN = 1.380649e-23
 TEMPERATURE = 300.15
 COX = 3.9 * 8.854e-12 / 4.148e-9  # F/m2, the kit's 1.8 V oxide
 
-UNIT_CURRENT = 0.6 / 93e3 / 104  # VREF/R over the 104-unit PG diode, tt and 1.8 V
+UNIT_CURRENT = 0.6 / 105e3 / 104  # VREF/R over the 104-unit PG diode, tt and 1.8 V
 TAIL_UNITS = 100
 SECOND_STAGE_UNITS = 32
 PAIR_LENGTH = 2.0  # um
-PAIR_GM_ID = 16.0
-LOAD_WIDTH = 4.0  # um
-LOAD_LENGTHS = (8.0, 12.0, 16.0, 20.0)  # the longest bin of nfet_01v8 is 20 um
-CORNER_TARGET = 10e3  # Hz
+# The pair's source sits near VREF + VSG at tt and its body at VDD, as in
+# fc_comparator; the body effect moves both its gm/ID and its flicker noise.
+PAIR_SOURCE = 1.2  # V
+# Moderate inversion, not weak: a narrower pair has a larger VSG, which keeps it
+# out of triode while its input rests at 0 V, so its gate charge, a part of
+# the timing node, hardly moves with temperature.
+PAIR_GM_ID = 13.0
+PAIR_WIDTH_STEP = 4  # um, four fingers for a common-centroid pair
+LOAD_WIDTH = 6.0  # um
+LOAD_LENGTHS = (8.0, 10.0, 12.0, 14.0, 16.0, 20.0)
+# Target on this model's own scale. For the chosen sizes the comparator_noise
+# bench, whose .noise runs the whole comparator, reads about half of this
+# model's corner (5.8 kHz at tt and 6.7 kHz at ss, -40 C, see
+# doc/failures.rst). 13 kHz here keeps the bench near 7 kHz at ss, -40 C,
+# 30% under the specification's 10 kHz, which the bench judges at every corner.
+CORNER_TARGET = 13e3  # Hz
 BAND = (10.0, 10e6)
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
-NFET = "sky130_fd_pr__nfet_01v8"
+# lvt load: lower flicker than nfet_01v8 and a lower VGS, which is the pair's
+# headroom at ff, 125 C and 1.62 V
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
 
 
 class SizingError(Exception):
@@ -129,10 +143,10 @@ def library():
     return f"{root}/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
-def device(model, drain, gate, source, width, length):
+def device(model, drain, gate, source, width, length, body=None):
     area = width * 0.29
     perimeter = 2 * (width + 0.29)
-    return (f"X{drain} {drain} {gate} {source} {source} {model} w={width} l={length} "
+    return (f"X{drain} {drain} {gate} {source} {body or source} {model} w={width} l={length} "
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
@@ -153,13 +167,13 @@ def run_ngspice(body, outputs):
 
 def sweep_curves():
     """gm/ID sweeps of a 1 um wide pair device and of the load at every length."""
-    lines = ["Vs s 0 1.8", "Vd d 0 0.9", "Vgp g 0 1.0", device(PFET, "d", "g", "s", 1, PAIR_LENGTH),
+    lines = ["Vb b 0 1.8", f"Vs s 0 {PAIR_SOURCE}", "Vd d 0 0.6", "Vgp g 0 1.0", device(PFET, "d", "g", "s", 1, PAIR_LENGTH, "b"),
              "Vdn dn 0 0.9", "Vgn gn 0 0.5"]
     outputs = ["pair.txt"]
     for index, length in enumerate(LOAD_LENGTHS):
         lines += [f"Vn{index} d{index} dn 0", device(NFET, f"d{index}", "gn", "0", LOAD_WIDTH, length)]
         outputs.append(f"load{index}.txt")
-    control = [".control", "set num_threads=1", "dc Vgp 1.8 0.2 -0.002",
+    control = [".control", "set num_threads=1", f"dc Vgp {PAIR_SOURCE} 0 -0.002",
                "let id = i(Vd)", "let gm = -deriv(id)", "wrdata pair.txt id gm", "dc Vgn 0 1.8 0.002"]
     for index in range(len(LOAD_LENGTHS)):
         control += [f"let id{index} = -i(Vn{index})", f"let gm{index} = deriv(id{index})",
@@ -172,10 +186,11 @@ def sweep_curves():
 
 def device_spectra(pair_width, load_length, current):
     """Gate-referred spectra of one pair device and one load device at the bias current."""
-    body = f"""Vs s 0 1.8
-Vgp g 0 dc 1.0 ac 1
-Vdp d 0 0.9
-{device(PFET, "d", "g", "s", pair_width, PAIR_LENGTH)}
+    body = f"""Vb b 0 1.8
+Vs s 0 {PAIR_SOURCE}
+Vgp g 0 dc 0.6 ac 1
+Vdp d 0 0.6
+{device(PFET, "d", "g", "s", pair_width, PAIR_LENGTH, "b")}
 Hp outp 0 Vdp 1
 Vgn gn 0 dc 0.7 ac 1
 Vdn dn 0 0.9
@@ -184,7 +199,7 @@ Hn outn 0 Vdn 1
 .control
 set num_threads=1
 set sparse
-dc Vgp 1.8 0.2 -0.001
+dc Vgp {PAIR_SOURCE} 0 -0.001
 meas dc biasp when i(Vdp)={current}
 dc Vgn 0 1.8 0.001
 meas dc biasn when i(Vdn)=-{current}
@@ -206,9 +221,14 @@ wrdata loadnoise.txt inoise_spectrum
 # SIZING
 
 def choose(pair_curve, load_curves, kf_pair, kf_load, current):
-    """Pair width for the gm/ID target, then the shortest load that meets the corner."""
+    """Pair width for the gm/ID target, then the shortest load that meets the corner.
+
+    gm2/gm1 is printed, not gated: the lvt load sits in moderate inversion, so
+    the model puts it near 0.65, above the plan's 0.5, which costs about 6% of
+    white noise; the shorter load that this allows halves the mirror's delay.
+    """
     density = current_for_gm_over_id(pair_curve, PAIR_GM_ID)
-    pair_width = 10 * math.ceil(current / density / 10)
+    pair_width = PAIR_WIDTH_STEP * math.ceil(current / density / PAIR_WIDTH_STEP)
     gm1 = gm_over_id(pair_curve, current / pair_width) * current
     for length, curve in zip(LOAD_LENGTHS, load_curves):
         gm2 = gm_over_id(curve, current) * current
@@ -216,7 +236,7 @@ def choose(pair_curve, load_curves, kf_pair, kf_load, current):
         flicker = pair_flicker_density(kf_pair, (pair_width * 1e-6, PAIR_LENGTH * 1e-6),
                                        kf_load, (LOAD_WIDTH * 1e-6, length * 1e-6), gm1, gm2, 1.0)
         corner = corner_frequency(flicker, white)
-        if corner <= CORNER_TARGET and gm2 / gm1 < 0.5:
+        if corner <= CORNER_TARGET:
             return dict(pair_width=pair_width, load_length=length, gm1=gm1, gm2=gm2,
                         white=white, flicker=flicker, corner=corner)
     raise SizingError("no load length meets the flicker corner")
@@ -225,7 +245,7 @@ def choose(pair_curve, load_curves, kf_pair, kf_load, current):
 def main():
     current = TAIL_UNITS * UNIT_CURRENT / 2
     pair_curve, load_curves = sweep_curves()
-    first_width = 10 * math.ceil(current / current_for_gm_over_id(pair_curve, PAIR_GM_ID) / 10)
+    first_width = PAIR_WIDTH_STEP * math.ceil(current / current_for_gm_over_id(pair_curve, PAIR_GM_ID) / PAIR_WIDTH_STEP)
     middle = LOAD_LENGTHS[len(LOAD_LENGTHS) // 2]
     pair_noise, load_noise = device_spectra(first_width, middle, current)
     kf_pair = fit_kf(pair_noise[:, 0], pair_noise[:, 1], first_width * 1e-6, PAIR_LENGTH * 1e-6)

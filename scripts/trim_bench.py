@@ -26,8 +26,8 @@ CODES = 64
 FIT_CODES = (16, 48)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-STOP = 11e-6
-WINDOW = 5e-6
+STOP = 12.5e-6  # s; code 16 at ss runs near 0.68 MHz, so the window holds four periods
+WINDOW = 6.5e-6  # s
 LONE_TOLERANCE = 1e-3
 
 # RES_XHIGH_PO CARD
@@ -106,6 +106,7 @@ class Runner:
         self.folder, self.corner = Path(folder), corner
         self.header, self.netlist = Path(header).read_text(), Path(netlist)
         self.count = 0
+        self.lone_reference = None
 
     def _header(self, temp, vdd):
         text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", self.header)
@@ -194,11 +195,36 @@ wrdata {name}.dat v(clk) i(vdd)
     def check_lone(self, piece, simulated, temp):
         expected = card_resistance(*piece, SHEET[self.corner["res"]], HEAD_SCALE[self.corner["res"]],
                                    POLY_CD[self.corner["process"]], temp)
-        deviation = simulated / expected - 1
-        print(f"# lone res_xhigh_po w={piece[0]:g} l={piece[1]:g} at {temp:g} C: {simulated:.1f} ohm, card {expected:.1f} ohm")
+        seeded = bool(os.environ.get("SIGNOFF_SEED"))
+        if seeded and self.lone_reference is None:
+            if temp != TRIM_TEMP:
+                raise BenchError("a mismatch sample must read its lone resistor at the trim temperature first")
+            self.lone_reference = (simulated, expected)
+        deviation = lone_deviation(simulated, expected, self.lone_reference if seeded else None)
+        print(f"# lone res_xhigh_po w={piece[0]:g} l={piece[1]:g} at {temp:g} C: {simulated:.1f} ohm, card {expected:.1f} ohm"
+              + (", judged as a ratio to its own reading at 27 C" if seeded else ""))
         if abs(deviation) > LONE_TOLERANCE:
             raise BenchError(f"the restored res_xhigh_po is {100 * deviation:+.3f}% off the card at {temp:g} C")
         self.lone_error = 100 * deviation
+
+
+def lone_deviation(simulated, expected, reference=None):
+    """Relative error of the lone resistor against the card.
+
+    Without a reference the reading is compared with the card's value. In a
+    mismatch sample the lone resistor draws its own mismatch, so its reading is
+    divided by its reading at the trim temperature, and the card's value by the
+    card's value there: the check then judges the restored temperature
+    coefficient alone.
+    """
+    if not (simulated > 0 and expected > 0):
+        raise BenchError(f"a lone resistor reading of {simulated} ohm against {expected} ohm cannot be judged")
+    if reference is None:
+        return simulated / expected - 1
+    reference_simulated, reference_expected = reference
+    if not (reference_simulated > 0 and reference_expected > 0):
+        raise BenchError("the lone resistor's reference reading cannot be judged")
+    return (simulated / reference_simulated) / (expected / reference_expected) - 1
 
 
 def trim(runner, refine=True):
@@ -221,7 +247,7 @@ def trim(runner, refine=True):
         if not 0 <= code + step < CODES or abs(error_pct(at(code + step))) >= error:
             break
         code += step
-    return code, tried[code], tried, estimate
+    return code, at(code), tried, estimate
 
 
 def corner_from_environment():

@@ -13,38 +13,43 @@ XMdiode PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=104 m=104 ad=0.29
 XMpass pass_drain VG FB VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * TIMING RESISTOR
-* Series res_xhigh_po and res_generic_po, lengths from the model card so that
-* the first-order temperature coefficient cancels at 27 C. The segment lines
-* are typed out by scripts/size_timing_resistor.py 93e3 --netlist.
-XRX0 FB rt1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=16.795
-XRG0 rt1 rt2 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG1 rt2 rt3 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG2 rt3 rt4 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG3 rt4 rt5 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG4 rt5 rt6 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG5 rt6 rt7 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG6 rt7 rt8 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG7 rt8 rt9 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG8 rt9 rt10 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG9 rt10 rt11 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG10 rt11 rt12 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG11 rt12 rt13 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG12 rt13 rt14 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG13 rt14 rt15 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG14 rt15 rt16 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG15 rt16 rt17 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG16 rt17 rt18 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG17 rt18 rt19 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG18 rt19 rt20 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG19 rt20 rt21 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG20 rt21 rt22 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG21 rt22 rt23 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG22 rt23 rt24 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG23 rt24 rt25 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG24 rt25 rt26 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG25 rt26 rt27 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG26 rt27 rt28 sky130_fd_pr__res_generic_po w=2 l=98.33
-XRG27 rt28 VSS sky130_fd_pr__res_generic_po w=2 l=98.33
+* Series res_xhigh_po and res_generic_po, lengths from the model card. The
+* slope of R(T) is zero at 90 C, not 27 C: its -179 ppm/K at 27 C raises the
+* frequency by 1.7% at 125 C and lowers it by 1.2% at -40 C, against the
+* drift of the rest of the loop (the drift bench read -4.0% at 125 C, 1.62 V
+* and +1.3% at -40 C, 1.98 V at tt with the slope nulled at 27 C). R is
+* 105.0 kohm at 27 C. The segment lines are typed out by
+* scripts/size_timing_resistor.py 104.45e3 --null-temp 90 --netlist.
+XRX0 FB rt1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=22.77
+XRG0 rt1 rt2 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG1 rt2 rt3 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG2 rt3 rt4 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG3 rt4 rt5 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG4 rt5 rt6 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG5 rt6 rt7 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG6 rt7 rt8 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG7 rt8 rt9 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG8 rt9 rt10 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG9 rt10 rt11 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG10 rt11 rt12 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG11 rt12 rt13 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG12 rt13 rt14 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG13 rt14 rt15 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG14 rt15 rt16 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG15 rt16 rt17 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG16 rt17 rt18 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG17 rt18 rt19 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG18 rt19 rt20 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG19 rt20 rt21 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG20 rt21 rt22 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG21 rt22 rt23 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG22 rt23 rt24 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG23 rt24 rt25 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG24 rt25 rt26 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG25 rt26 rt27 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG26 rt27 rt28 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG27 rt28 rt29 sky130_fd_pr__res_generic_po w=2 l=99.47
+XRG28 rt29 VSS sky130_fd_pr__res_generic_po w=2 l=99.47
 
 * DRAIN SWITCH
 * The native pass device still conducts with VG at VSS, so EN low opens its

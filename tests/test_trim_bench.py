@@ -104,3 +104,44 @@ def test_timing_resistor_pieces_missing_fails(tmp_path):
     netlist.write_text("* nothing here\n")
     with pytest.raises(trim_bench.BenchError):
         trim_bench.timing_resistor_pieces(netlist)
+
+
+def test_lone_deviation_against_the_card():
+    assert trim_bench.lone_deviation(10100.0, 10000.0) == pytest.approx(0.01)
+    assert trim_bench.lone_deviation(9900.0, 10000.0) == pytest.approx(-0.01)
+
+
+def test_lone_deviation_divides_out_a_sample_mismatch():
+    # 1% below the card at 27 C, and the same 1% below at the hot end: the
+    # temperature coefficient is right and the ratio check reads zero
+    reference = (24734.7 * 0.99, 24734.7)
+    assert trim_bench.lone_deviation(20000.0 * 0.99, 20000.0, reference) == pytest.approx(0.0, abs=1e-12)
+    # a coefficient that moves R 2% more than the card does is seen, with its sign
+    assert trim_bench.lone_deviation(20000.0 * 0.99 * 1.02, 20000.0, reference) == pytest.approx(0.02)
+    assert trim_bench.lone_deviation(20000.0 * 0.99 / 1.02, 20000.0, reference) == pytest.approx(1 / 1.02 - 1)
+
+
+@pytest.mark.parametrize("simulated, expected", [(0.0, 1e4), (-5.0, 1e4), (1e4, 0.0), (float("nan"), 1e4)])
+def test_lone_deviation_refuses_garbled_readings(simulated, expected):
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.lone_deviation(simulated, expected)
+
+
+class _LineRunner:
+    """Stands in for ngspice: 1/f is linear in 1/k, as the architecture's equation says."""
+
+    def __init__(self):
+        self.codes = []
+
+    def frequency(self, code, temp, vdd):
+        self.codes.append(code)
+        return 1.0 / (2 * (0.47e-6 * 103.5 / (72 + code) + 20e-9)) * (1 + 0.001 * (code % 3))
+
+
+def test_trim_without_refinement_runs_the_fitted_code():
+    runner = _LineRunner()
+    code, frequency, tried, estimate = trim_bench.trim(runner, refine=False)
+    assert code == round(estimate)
+    assert code not in trim_bench.FIT_CODES
+    assert runner.codes[-1] == code
+    assert frequency == tried[code]
