@@ -30,7 +30,7 @@ XMcompb vdd_fixture vref vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=8
 
 .control
 set num_threads=1
-save vdd_ota en vref fb vg pg xota.tail xiref.pass_drain i(Vpgload) i(Vladder) i(Vota) i(Viref)
+save vdd_ota en vref fb vg pg xota.tail xota.stage1 xiref.pass_drain i(Vpgload) i(Vladder) i(Vota) i(Viref)
 tran 5n 10u
 
 * SETTLED VALUES
@@ -42,6 +42,7 @@ meas tran vg_end avg v(vg) from=9u to=10u
 meas tran pg_end avg v(pg) from=9u to=10u
 meas tran drain_end avg v(xiref.pass_drain) from=9u to=10u
 meas tran tail_end avg v(xota.tail) from=9u to=10u
+meas tran stage1_end avg v(xota.stage1) from=9u to=10u
 meas tran ladder_end avg i(Vladder) from=9u to=10u
 meas tran ota_end avg i(Vota) from=9u to=10u
 meas tran iref_end avg i(Viref) from=9u to=10u
@@ -58,7 +59,16 @@ let iref_ua = -iref_end * 1e6
 let fb_minus_vref_mv = (fb_end - vref_end) * 1e3
 let vref_v = vref_end
 let tail_vsd_mv = (supply - tail_end) * 1e3
-let ota_out_vsd_mv = (tail_end - vg_end) * 1e3
+
+* OTA OUTPUT HEADROOM
+* Least of the Vsd of the input device on the stage1 side and the Vds and Vsd
+* of the two second-stage devices that drive VG
+let headroom = unitvec(3)
+let headroom[0] = tail_end - stage1_end
+let headroom[1] = vg_end
+let headroom[2] = supply - vg_end
+let ota_out_vsd_mv = vecmin(headroom) * 1e3
+
 let pass_vds_mv = (drain_end - fb_end) * 1e3
 let drain_switch_mv = (pg_end - drain_end) * 1e3
 let pass_vgs_mv = (vg_end - fb_end) * 1e3

@@ -41,6 +41,11 @@ vramp ca 0 pwl(0 0 1 {vdd / 3} 1.1 {ramp_top})
 .csparam logic_high = {vdd}
 .save i(vramp) v(vref) v(fb)
 
+* The node set starts each operating point near the loop's own solution. Without it,
+* one extra trim unit was enough to send both stepping methods to the false point
+* at ss, -40 C.
+.nodeset v(vref)={vdd / 3} v(fb)={vdd / 3}
+
 .control
 set num_threads=1
 

@@ -35,10 +35,20 @@ Vpgload pgload 0 {vdd/2}
 XMcompa vdd_fixture vref vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcompb vdd_fixture vref vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+.nodeset v(vref)={vdd / 3} v(fb)={vdd / 3}
+
 .control
 set num_threads=1
 save vg_return vg_drive fb vref i(Viref)
 op
+
+* FALSE OPERATING POINT
+* The res_xhigh_po body has false solutions at hundreds of volts. The node set
+* above starts the loop near its own solution, and a run that still lands
+* elsewhere fails here.
+if abs(v(fb) - v(vref)) > 0.01
+  echo "Error: bias loop off its operating point"
+end
 let op_iref_ua = -i(Viref) * 1e6
 let op_fb_minus_vref_mv = (v(fb) - v(vref)) * 1e3
 print op_iref_ua op_fb_minus_vref_mv
@@ -51,8 +61,13 @@ meas ac phase_dc find phase at=1
 meas ac ugf when gain=0 fall=1
 meas ac phase_ugf find phase at=$&ugf
 
+* PHASE MARGIN
+* The two-stage OTA's dominant pole sits near 10 to 20 Hz, so the phase at
+* 1 Hz has already turned by a few degrees. The margin is taken from the
+* ideal inverting phase, the multiple of 180 degrees nearest the 1 Hz phase.
 let ugf_khz = ugf / 1e3
-let phase_margin_deg = 180 - (phase_dc - phase_ugf)
+let phase_ideal = 180 * floor(phase_dc / 180 + 0.5)
+let phase_margin_deg = 180 - (phase_ideal - phase_ugf)
 print loop_gain_db ugf_khz phase_margin_deg
 .endc
 .end

@@ -25,6 +25,7 @@ cload clk 0 200f
 .tran 1n 14u 0 2n
 
 .control
+set num_threads=1
 run
 wrdata startup.dat v(clk)
 

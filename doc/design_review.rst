@@ -27,7 +27,9 @@ fault, what was done about it and the run that covers it now.
      - The OTA output rises only 0.2 to 0.3 V above VREF at ff, 125 C and
        1.62 V, too little for an lvt or regular NMOS pass gate.
      - blocks
-     - Native nfet_03v3_nvt pass device, OTA pair in moderate inversion.
+     - Native nfet_03v3_nvt pass device. The OTA has a second stage, so VG
+       is driven from a PG current source and is no longer held under the
+       input pair's tail.
      - bias bench ``fb_minus_vref_mv`` and ``ota_out_vsd_mv`` at every corner
        and at 1.62 V (rows ``bias_fb_error``, ``bias_fb_error_low_supply``,
        ``ota_output_headroom``, ``ota_output_headroom_low_supply``)
@@ -68,12 +70,11 @@ fault, what was done about it and the run that covers it now.
        (R_generic/R_xhigh of 2.12), so that its -179 ppm/K at 27 C offsets
        the drift of the rest of the loop, which the drift bench read as
        -4.0% at 125 C, 1.62 V and +1.3% at -40 C, 1.98 V at tt with the slope
-       nulled at 27 C. The OTA reaches only 41 to
-       45 dB, so its error is measured as FB - VREF instead, and the 60 dB
-       budget stays open. The comparator alone takes 61 to 68 ns, against
+       nulled at 27 C. A two-stage Miller OTA gives 85 to 93 dB of
+       loop gain. The comparator alone takes 61 to 68 ns, against
        20 ns for the whole loop; it moves by about 10% over temperature, and
        the drift rows judge what that leaves (see doc/failures.rst).
-     - loop bench ``loop_gain_db`` (row ``ota_gain``, pending); bias bench
+     - loop bench ``loop_gain_db`` (row ``ota_gain``); bias bench
        ``fb_minus_vref_mv``; drift rows
    * - DR7
      - Block-only model parameters miss the timing node's extra capacitance

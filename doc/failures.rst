@@ -59,18 +59,36 @@ OTA phase margin
 
 With the larger OTA input pair the load-mirror pole sat near 4 MHz while the
 loop crossed at 9 MHz, for 24 degrees of margin. A 1.5 pF MIM capacitor on the
-OTA output brings the crossover to about 0.5 MHz and the margin to 81 to 85
-degrees.
+OTA output brought the crossover to about 0.5 MHz and the margin to 81 to 85
+degrees. That OTA has since been replaced by the two-stage one below.
 
 OTA gain under 60 dB
 --------------------
 
-A five-transistor OTA reaches 41 to 45 dB in the loop, against the 60 dB that
+A five-transistor OTA reached 41 to 45 dB in the loop, against the 60 dB that
 the drift budget assumes. Input pair lengths from 2 to 20 um and load lengths
 from 4 to 20 um were tried. The output conductance of the kit's devices at the
-drain voltages that headroom allows sets the limit. The error it leaves is
-measured directly as FB - VREF on the bias bench (under 0.1 mV at tt, 1.3 mV at
-fast_hot on 1.62 V, 0.24% of I_R). This item stays open in the pending list.
+drain voltages that headroom allows set the limit.
+
+- Fix: a second, inverting stage (an NMOS drive of two load units against 12
+  PG units), Miller compensation through about 140 kohm of res_high_po, and
+  the first stage's inputs swapped to keep the loop's sign. The loop bench
+  reads 85 to 93 dB and the bias bench at most 0.006 mV of FB - VREF.
+- A first two-stage version, with a 20-unit tail, a 10-unit second stage and
+  1.8 pF of Miller capacitance, settled in 5.5 us at slow_cold, against 5 us.
+  The capacitor coupled the first stage's start-up swing into VG, and the
+  0.5 uA second stage pulled VG back only slowly. A smaller w=8 pair and 12
+  units in each stage settle in 3.8 us.
+- Without a clamp, VG rails at VDD when the first stage saturates, and the
+  loop bench's operating point then reached the resistor's false solution in
+  10 of 135 perturbed runs, against 2 of 135 for the five-transistor OTA. A
+  narrow, long lvt clamp from OUT to VSS, gated by the mirror node, brings it
+  to 3 of 135. A shorter clamp leaked enough at ff and 125 C to cut the gain
+  to 67.6 dB. The loop bench now also sets VREF and FB near VDD/3 before its
+  operating point and fails when FB is off VREF.
+- The loop bench took its reference phase at 1 Hz, where the two-stage OTA's
+  phase has already turned by 1 to 3 degrees, so it overstated the margin by
+  that much. It now measures from the nearest multiple of 180 degrees.
 
 Wide mirror devices carry the wrong current
 -------------------------------------------
@@ -213,3 +231,40 @@ for 125 C, 1.62 V, and +1.29%, +1.79% and +1.45% for -40 C, 1.98 V.
   2.12). Its -179 ppm/K at 27 C moves R by -0.39% at 125 C and +1.84% at
   -40 C against 27 C, which the hand estimate puts at about -2.6% worst
   at 125 C and about -2.1% at -40 C and 1.62 V. The drift rows judge it.
+
+Drift at -40 C and 1.62 V on the slow corner
+--------------------------------------------
+
+With the slope nulled at 90 C the whole drift run (schematic, nominal and eight
+mismatch samples at tt) met the row everywhere but one point: -4.48% at ss,
+-40 C, 1.62 V, where the estimate had been about -2.1%. The worst hot point
+became -3.00% (ff, 125 C, 1.62 V).
+
+- Cause: at ss and -40 C the frequency moves 4.7% between 1.62 and 1.98 V,
+  twice as much as at 27 C. A probe of the oscillator at that corner put the
+  comparator at 82 ns from crossing to output at 1.62 V and 57 ns at 1.98 V.
+  At the crossing, the mirror's diode node (1.4 pF of load gate) must move
+  about 25 mV, and only the small differential current that the ramp has
+  built up drives it. Both that current and the ramp slope follow VREF, so
+  the delay grows as the supply falls.
+- Putting the ramp on the pair's output side, with one more inverter, gave
+  73.5 and 52.8 ns only.
+
+Whole-circuit decks on several threads
+--------------------------------------
+
+The osc and startup benches and the trim and drift decks had no
+``set num_threads=1``, so each ngspice run spread its device evaluation over
+several threads while CI already runs eight simulations side by side. One osc
+transient at tt took 41 s of analysis on 85 s of CPU that way, against 51 s on
+55 s with one thread. Every deck now sets one thread.
+
+DAC bench operating point with the planted fault
+------------------------------------------------
+
+With the planted fault (one extra unit in the 32-unit trim group), the dac
+bench at slow_cold lost the bias loop's operating point at codes 9 and 56 to
+58, with both gmin and source stepping, so the fault run gave no value and
+the fault check could not judge it. A node set of VDD/3 on VREF and FB now
+starts each operating point near the loop's solution, and the fault run at
+slow_cold reads a 1.92% step.

@@ -166,6 +166,7 @@ ilone 0 lone 1u
 .save v(clk) v(lone) i(vdd)
 .tran 1n {STOP:g} 0 2n
 .control
+set num_threads=1
 {alter}run
 meas tran lone_volts avg v(lone) from=1u to=2u
 wrdata {name}.dat v(clk) i(vdd)

@@ -1,26 +1,37 @@
 .subckt fc_ota VDD VSS INP INM OUT PG
-* Five-transistor OTA. The diode side of the load mirror faces INP, so OUT
-* rises when INP is above INM.
+* Two stages, the second inverting. The diode side of the load mirror faces
+* INM, so stage1 falls and OUT rises when INP is above INM.
 
 * TAIL
-* 20 mirror units, about 1 uA
-XMtail tail PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=20 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail tail PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
-* Moderate inversion at 0.5 uA, long for output resistance. The wells are
-* tied to the tail, which takes the body effect off VSG and keeps the tail
-* in saturation at ss, -40 C.
-XMinp mirror INP tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMinm OUT INM tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The wells are tied to the tail, which takes the body effect off VSG and
+* keeps the tail in saturation at ss, -40 C. Their capacitance sets how fast
+* the tail recovers after EN, so the pair is kept small.
+XMinp stage1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMinm mirror INM tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LOAD MIRROR
-* Longer load gains little more, because the pair's own output conductance
-* then dominates
 XMload1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMload2 OUT mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload2 stage1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* COMPENSATION
-* 1.5 pF on OUT sets the loop crossover near 1 MHz, below the load-mirror
-* pole near 4 MHz. MIM keeps it linear over the output swing.
-XCcomp OUT VSS sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
+* SECOND STAGE
+* Two load units at twice the load current, so stage1 settles at the
+* mirror voltage and the first stage has no systematic offset
+XMdrive OUT stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsource OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* MILLER COMPENSATION
+* About 140 kohm, above 1/gm of the drive (97 to 117 kohm) at every corner,
+* which moves the zero into the left half plane
+XRzero stage1 zero VSS sky130_fd_pr__res_high_po w=0.35 l=140
+XCcomp zero OUT sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1 m=1
+
+* OUTPUT CLAMP
+* Holds OUT within a threshold of the mirror node when the first stage
+* saturates. Without it OUT rails at VDD, and the operating point of the
+* loop bench lands the timing resistor on its false branch about three times
+* as often. Narrow and long to keep its leakage off OUT at ff, 125 C.
+XMclamp VSS mirror OUT OUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends fc_ota
