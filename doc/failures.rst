@@ -191,22 +191,42 @@ The plan's budget is 20 ns for comparator, latch, driver and switch
 together. The comparator alone takes 61 to 68 ns on the standard ramp
 (comparator_noise bench, schematic, three corners).
 
-- Cause: the flicker corner of the mirror load, referred to the input, falls
-  as 1/L^2, while its gate area, which sets the mirror pole, grows as L^2.
-  At a fixed overdrive the mirror pole does not move with current: doubling
-  the tail current took the delay from 67.5 to 63.5 ns only.
-- Not fixed: the delay is constant to about 10% over temperature (60.4, 67.5
-  and 60.8 ns at -40, 27 and 125 C at tt), the trim takes out its typical
-  value, and the drift rows judge what is left. The budget stays open in
-  ``signoff/pending``.
+- Cause, as first read: the flicker corner of the mirror load, referred to
+  the input, falls as 1/L^2, while its gate area grows as L^2. Doubling the
+  tail current took the delay from 67.5 to 63.5 ns only. The delay was first
+  kept, and R was centred with it.
+- The drift failure below showed that the delay moves with the supply. The
+  real cause is the state before the crossing: the mirror pulls V1 down to
+  0.05 to 0.1 V, so the output side of the mirror sits in triode, its whole
+  gate-to-channel capacitance hangs on the diode node, and V1 has about
+  0.5 V to climb after the crossing.
+- Degenerating a shorter load alone (lvt ``w=12 l=4``, 40 kohm of
+  res_xhigh_po in each source) left the delay at 61 to 64 ns, since the
+  output side stayed in triode, and a DC sweep at ss, -40 C, 1.98 V landed
+  the res_xhigh_po body on its negative-resistance branch. The load
+  resistors are res_high_po.
+- A clamp from TAIL to V1 gated by V2 gave 8 to 15 ns, but V2 then settled
+  at V1 plus the clamp's VGS, which at ff, 125 C, 1.98 V drifted to about
+  1.57 V well before the crossing, so the output NOR drew 14 uA and OUT crept
+  up early.
+- Fix: a clamp from TAIL to V1 whose gate is a replica stack (a clamp replica
+  on a replica of the second-stage device at a quarter of its trip density,
+  fed by two PG units). It holds V1 just under the second stage's trip, so
+  the mirror stays saturated. With the degenerated ``w=12 l=2`` load the
+  comparator_noise bench reads 12.5 to 18.9 ns, and the comparator in the
+  oscillator at slow_cold takes 18.5 ns at 1.62 V and 11.8 ns at 1.98 V
+  (it took 82.0 and 57.4 ns). The clamp still carries a little current at the
+  trip, which sets the offset near -3.4 mV.
 
 Sizing model against the comparator bench
 -----------------------------------------
 
 ``scripts/size_comparator.py`` reads the flicker corner of the chosen sizes
-(pair ``w=16 l=2``, lvt load ``w=6 l=14``) as 12.6 kHz at tt; the
-comparator_noise bench, whose ``.noise`` runs the whole comparator, reads
-5.8 kHz at tt and 6.7 kHz at ss, -40 C.
+(pair ``w=16 l=2``, lvt load ``w=6 l=14``, before the load was degenerated)
+as 12.6 kHz at tt; the comparator_noise bench, whose ``.noise`` runs the
+whole comparator, read 5.8 kHz at tt and 6.7 kHz at ss, -40 C. For the
+degenerated ``w=12 l=2`` load the script reads 9.9 kHz and the bench 6.3 kHz
+at tt.
 
 - Cause, in part: the model's white floor leaves out the second stage and
   the bias, so it is lower than the bench's (31.5 against 41.7 nV/rtHz), and
@@ -249,15 +269,6 @@ became -3.00% (ff, 125 C, 1.62 V).
   the delay grows as the supply falls.
 - Putting the ramp on the pair's output side, with one more inverter, gave
   73.5 and 52.8 ns only.
-
-Whole-circuit decks on several threads
---------------------------------------
-
-The osc and startup benches and the trim and drift decks had no
-``set num_threads=1``, so each ngspice run spread its device evaluation over
-several threads while CI already runs eight simulations side by side. One osc
-transient at tt took 41 s of analysis on 85 s of CPU that way, against 51 s on
-55 s with one thread. Every deck now sets one thread.
 
 DAC bench operating point with the planted fault
 ------------------------------------------------

@@ -13,7 +13,7 @@ BOLTZMANN = 1.380649e-23
 TEMPERATURE = 300.15
 COX = 3.9 * 8.854e-12 / 4.148e-9  # F/m2, the kit's 1.8 V oxide
 
-UNIT_CURRENT = 0.6 / 105e3 / 104  # VREF/R over the 104-unit PG diode, tt and 1.8 V
+UNIT_CURRENT = 0.6 / 116.5e3 / 104  # VREF/R over the 104-unit PG diode, tt and 1.8 V
 TAIL_UNITS = 100
 SECOND_STAGE_UNITS = 32
 PAIR_LENGTH = 2.0  # um
@@ -25,13 +25,15 @@ PAIR_SOURCE = 1.2  # V
 # the timing node, hardly moves with temperature.
 PAIR_GM_ID = 13.0
 PAIR_WIDTH_STEP = 4  # um, four fingers for a common-centroid pair
-LOAD_WIDTH = 6.0  # um
-LOAD_LENGTHS = (8.0, 10.0, 12.0, 14.0, 16.0, 20.0)
+LOAD_WIDTH = 12.0  # um
+LOAD_LENGTHS = (2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
+# res_high_po, w=0.35 l=39, in each load source. It divides the load's noise
+# current by (1 + gm2*R)^2, so a short load with a small gate meets the corner.
+DEGENERATION = 39.7e3  # ohm, tt at 27 C
 # Target on this model's own scale. For the chosen sizes the comparator_noise
-# bench, whose .noise runs the whole comparator, reads about half of this
-# model's corner (5.8 kHz at tt and 6.7 kHz at ss, -40 C, see
-# doc/failures.rst). 13 kHz here keeps the bench near 7 kHz at ss, -40 C,
-# 30% under the specification's 10 kHz, which the bench judges at every corner.
+# bench, whose .noise runs the whole comparator, reads about 0.6 of this
+# model's corner (6.3 kHz at tt and 7.8 kHz at ss, -40 C, see
+# doc/failures.rst), under the specification's 10 kHz at every corner.
 CORNER_TARGET = 13e3  # Hz
 BAND = (10.0, 10e6)
 
@@ -49,9 +51,25 @@ class SizingError(Exception):
 # ECEN474 (Analog) VLSI Circuit Design, Lecture 13: Noise, section Equivalent
 # input referred voltage noise, and its differential pair pages that follow.
 
-def pair_thermal_density(gm1, gm2, temperature=TEMPERATURE):
-    """Input-referred white density of the pair with its mirror load, V2/Hz."""
-    return 2 * 8 * BOLTZMANN * temperature / (3 * gm1) * (1 + gm2 / gm1)
+def degeneration_factor(gm2, resistance):
+    """Current gain 1 + gm2*R by which a source resistor divides the load's noise."""
+    return 1 + gm2 * resistance
+
+
+def pair_thermal_density(gm1, gm2, temperature=TEMPERATURE, resistance=0.0):
+    """Input-referred white density of the pair with its mirror load, V2/Hz.
+
+    With a source resistor the load's channel noise falls by the factor
+    squared, and the resistor's own 4kT/R reaches the drain through
+    gm2*R/(1 + gm2*R).
+    """
+    factor = degeneration_factor(gm2, resistance)
+    channel = 8 * BOLTZMANN * temperature * gm2 / (3 * factor ** 2)
+    resistor = 0.0
+    if resistance > 0:
+        resistor = 4 * BOLTZMANN * temperature / resistance * (gm2 * resistance / factor) ** 2
+    pair = 8 * BOLTZMANN * temperature / (3 * gm1)
+    return 2 * (pair + (channel + resistor) / gm1 ** 2)
 
 
 def flicker_density(kf, width, length, frequency):
@@ -59,10 +77,11 @@ def flicker_density(kf, width, length, frequency):
     return kf / (COX * width * length * frequency)
 
 
-def pair_flicker_density(kf_pair, pair_size, kf_load, load_size, gm1, gm2, frequency):
-    """Both sides, with the load's gate noise referred through (gm2/gm1)^2."""
+def pair_flicker_density(kf_pair, pair_size, kf_load, load_size, gm1, gm2, frequency, resistance=0.0):
+    """Both sides, with the load's gate noise referred through (gm2/(1 + gm2*R)/gm1)^2."""
     pair = flicker_density(kf_pair, *pair_size, frequency)
-    load = flicker_density(kf_load, *load_size, frequency) * (gm2 / gm1) ** 2
+    effective = gm2 / degeneration_factor(gm2, resistance)
+    load = flicker_density(kf_load, *load_size, frequency) * (effective / gm1) ** 2
     return 2 * (pair + load)
 
 
@@ -223,18 +242,19 @@ wrdata loadnoise.txt inoise_spectrum
 def choose(pair_curve, load_curves, kf_pair, kf_load, current):
     """Pair width for the gm/ID target, then the shortest load that meets the corner.
 
-    gm2/gm1 is printed, not gated: the lvt load sits in moderate inversion, so
-    the model puts it near 0.65, above the plan's 0.5, which costs about 6% of
-    white noise; the shorter load that this allows halves the mirror's delay.
+    gm2/gm1 is printed, not gated: the degenerated lvt load sits in moderate
+    inversion with gm2 above gm1, and the source resistors bring its
+    effective transconductance to about half of gm1.
     """
     density = current_for_gm_over_id(pair_curve, PAIR_GM_ID)
     pair_width = PAIR_WIDTH_STEP * math.ceil(current / density / PAIR_WIDTH_STEP)
     gm1 = gm_over_id(pair_curve, current / pair_width) * current
     for length, curve in zip(LOAD_LENGTHS, load_curves):
         gm2 = gm_over_id(curve, current) * current
-        white = pair_thermal_density(gm1, gm2)
+        white = pair_thermal_density(gm1, gm2, resistance=DEGENERATION)
         flicker = pair_flicker_density(kf_pair, (pair_width * 1e-6, PAIR_LENGTH * 1e-6),
-                                       kf_load, (LOAD_WIDTH * 1e-6, length * 1e-6), gm1, gm2, 1.0)
+                                       kf_load, (LOAD_WIDTH * 1e-6, length * 1e-6), gm1, gm2, 1.0,
+                                       resistance=DEGENERATION)
         corner = corner_frequency(flicker, white)
         if corner <= CORNER_TARGET:
             return dict(pair_width=pair_width, load_length=length, gm1=gm1, gm2=gm2,
@@ -258,7 +278,9 @@ def main():
     print(f"kf_pair = {kf_pair:.3e}")
     print(f"kf_load = {kf_load:.3e}")
     print(f"gm1_us = {chosen['gm1'] * 1e6:.2f}")
+    print(f"degeneration = res_high_po {DEGENERATION / 1e3:g} kohm")
     print(f"gm2_over_gm1 = {chosen['gm2'] / chosen['gm1']:.3f}")
+    print(f"degeneration_factor = {degeneration_factor(chosen['gm2'], DEGENERATION):.2f}")
     print(f"white_nv = {math.sqrt(chosen['white']) * 1e9:.1f}")
     print(f"noise_uvrms = {integrated_noise(chosen['flicker'], chosen['white']) * 1e6:.1f}")
     print(f"flicker_corner_khz = {chosen['corner'] / 1e3:.2f}")

@@ -17,6 +17,15 @@ def test_thermal_density_order_of_gm():
     assert sizing.pair_thermal_density(10e-6, 20e-6, 300) == pytest.approx(6.62712e-15, rel=1e-4)
 
 
+def test_degeneration_lowers_the_load_channel_noise():
+    # gm2 R = 1, so the channel term falls by 4, and the resistor adds 4kT/R/4
+    temperature, gm1, gm2, resistance = 300, 20e-6, 10e-6, 100e3
+    kt = 1.380649e-23 * temperature
+    expected = 2 * (8 * kt / (3 * gm1) + (8 * kt * gm2 / 12 + kt / resistance) / gm1 ** 2)
+    assert sizing.pair_thermal_density(gm1, gm2, temperature, resistance) == pytest.approx(expected)
+    assert sizing.pair_thermal_density(gm1, gm2, temperature, resistance) < sizing.pair_thermal_density(gm1, gm2, temperature)
+
+
 def test_flicker_density_known_answer():
     # 1e-24 / (8.3246e-3 F/m2 x 10 um x 2 um x 1 kHz)
     assert sizing.flicker_density(1e-24, 10e-6, 2e-6, 1e3) == pytest.approx(6.0063e-15, rel=1e-4)
@@ -27,6 +36,13 @@ def test_pair_flicker_refers_load_through_gm_ratio():
     load = sizing.flicker_density(1e-23, 4e-6, 20e-6, 1.0)
     total = sizing.pair_flicker_density(1e-24, (10e-6, 2e-6), 1e-23, (4e-6, 20e-6), 40e-6, 10e-6, 1.0)
     assert total == pytest.approx(2 * (pair + load / 16))
+
+
+def test_degeneration_divides_the_load_flicker():
+    load = sizing.flicker_density(1e-23, 4e-6, 20e-6, 1.0)
+    pair = sizing.flicker_density(1e-24, 10e-6, 2e-6, 1.0)
+    total = sizing.pair_flicker_density(1e-24, (10e-6, 2e-6), 1e-23, (4e-6, 20e-6), 40e-6, 10e-6, 1.0, 200e3)
+    assert total == pytest.approx(2 * (pair + load * (10e-6 / 3 / 40e-6) ** 2))
 
 
 def test_corner_frequency():
