@@ -2,7 +2,7 @@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-ven en_drive 0 {vdd}
+ven en_drive 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en_drive en 1k
 xladder vdd 0 en vref fc_ladder
 xota vdd 0 vref fb vg pg fc_ota
@@ -34,28 +34,28 @@ rpha pha_drive pha 1k
 rphab 0 pha_b 1k
 rphb phb_drive phb 1k
 rphbb pha_drive phb_b 1k
-vramp ca 0 pwl(0 0 1 {vdd / 3} 1.1 {ramp_top})
+vramp ca 0 pwl(0 0 20u 0 1 {vdd / 3} 1.1 {ramp_top})
 
 .param ramp_top = {vdd / 3 + 0.05}
 .csparam ramp_top = {ramp_top}
 .csparam logic_high = {vdd}
 .save i(vramp) v(vref) v(fb)
 
-* The node set starts each operating point near the loop's own solution. Without it,
-* one extra trim unit was enough to send both stepping methods to the false point
-* at ss, -40 C.
-.nodeset v(vref)={vdd / 3} v(fb)={vdd / 3}
+* FALSE OPERATING POINT
+* The res_xhigh_po body turns negative above about 155 V, so the operating
+* point with EN low can settle with the timing resistor's nodes at hundreds of
+* volts. The true state has them within microvolts of VSS, and .ic holds them
+* there for the operating point only.
+.ic v(fb)=0 v(xiref.xrx0.t1)=0 v(xiref.xrx0.t2)=0 v(xiref.rt1)=0
 
 .control
 set num_threads=1
 
-* Every code starts from a fresh operating point. Either gmin or source
-* stepping can leave the timing resistor in fc_iref at a false point of
-* hundreds of volts, with PG near -1 V (seen at ss, -40 C in two mismatch
-* samples, at different codes for the two methods). A code is therefore run
-* with source stepping and, if FB does not sit on VREF, once more with gmin
-* stepping. A code that fails both voids the run.
-option gminsteps=0
+* START-UP
+* Every code starts from EN low and brings the bias loop up as the chip does.
+* An operating point with EN high can land the timing resistor in fc_iref
+* on a false solution of hundreds of volts, and with one trim unit more or
+* less neither gmin nor source stepping found the true one at every code.
 
 * CODE SWEEP
 * The ramp on CA passes VDD/3, the design value of VREF, at 1 s and ends at
@@ -75,29 +75,24 @@ while code < codes
     let bits = floor(bits / 2)
     let bit = bit + 1
   end
-  tran 0.1 1.1 0 0.1
-  let loop_error = abs(v(fb)[0] - v(vref)[0])
-  if loop_error > 0.01
-    destroy $curplot
-    option gminsteps=10
-    tran 0.1 1.1 0 0.1
-    option gminsteps=0
-    let loop_error = abs(v(fb)[0] - v(vref)[0])
-    if loop_error > 0.01
-      echo "Error: bias loop off its operating point at code $&code"
-    end
+  tran 1n 1.1 0 0.1
+  meas tran fb_settled find v(fb) at=100u
+  meas tran vref_settled find v(vref) at=100u
+  if abs(fb_settled - vref_settled) > 0.01
+    echo "Error: bias loop off its operating point at code $&code"
   end
   set sweep = $curplot
   let charge = i(vramp)
   let vref_end = v(vref)[length(v(vref)) - 1]
-  meas tran mean_current avg charge from=0 to=0.999
+  meas tran charge_start find charge at=100u
+  meas tran mean_current avg charge from=100u to=0.999
   setplot const
   let current[code] = {$sweep}.mean_current
   if code = 27
     let code27 = current[code]
   end
   if code = 63
-    let ramp_change = 100 * ({$sweep}.charge[0] - {$sweep}.charge[length({$sweep}.charge) - 1]) / current[code]
+    let ramp_change = 100 * ({$sweep}.charge_start - {$sweep}.charge[length({$sweep}.charge) - 1]) / current[code]
     let vref_v = {$sweep}.vref_end
   end
   destroy $sweep

@@ -22,6 +22,12 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 clk feldspar_clock
 cload clk 0 200f
 
 .save v(clk) v(en) v(vdd) v(xdut.phb)
+* FALSE OPERATING POINT
+* The res_xhigh_po body turns negative above about 155 V, so the operating
+* point with EN low can settle with the timing resistor's nodes at hundreds of
+* volts. The true state has them within microvolts of VSS, and .ic holds them
+* there for the operating point only.
+.ic v(xdut.fb)=0 v(xdut.xiref.xrx0.t1)=0 v(xdut.xiref.xrx0.t2)=0 v(xdut.xiref.rt1)=0
 .tran 1n 14u 0 2n
 
 .control

@@ -270,12 +270,25 @@ became -3.00% (ff, 125 C, 1.62 V).
 - Putting the ramp on the pair's output side, with one more inverter, gave
   73.5 and 52.8 ns only.
 
-DAC bench operating point with the planted fault
-------------------------------------------------
+False operating points of the timing resistor
+---------------------------------------------
 
-With the planted fault (one extra unit in the 32-unit trim group), the dac
-bench at slow_cold lost the bias loop's operating point at codes 9 and 56 to
-58, with both gmin and source stepping, so the fault run gave no value and
-the fault check could not judge it. A node set of VDD/3 on VREF and FB now
-starts each operating point near the loop's solution, and the fault run at
-slow_cold reads a 1.92% step.
+The res_xhigh_po body's resistance turns negative above about 155 V across
+it, so the circuit has false operating points with the timing resistor's
+nodes at hundreds of volts. They showed up in three ways.
+
+- With the planted fault (one extra unit in the 32-unit trim group), the dac
+  bench lost the bias loop at slow_cold, codes 9 and 56 to 58, with both gmin
+  and source stepping, so the fault run gave no value. A node set of VDD/3 on
+  VREF and FB cured slow_cold, but the next run failed at tt, code 0, and in
+  one mismatch sample at code 4.
+- In one mismatch sample of the drift run (tt, -40 C, 1.62 V) the whole
+  oscillator at code 48 never started: its operating point with EN low had
+  FB at -1.2 V and the resistor's first node at 480 V.
+- Fix: the dac bench now brings every code up from EN low, as the chip does,
+  and every deck that starts with EN low (osc, startup, bias, dac and the
+  trim and drift runs) holds FB and the res_xhigh_po nodes at VSS with
+  ``.ic`` for the operating point only. Their true values there are within
+  20 uV of VSS. The fault run then reads a 1.92% step at tt and slow_cold,
+  and every mismatch sample gives a value. The loop bench, whose operating
+  point has EN high, keeps a node set and fails when FB is off VREF.
