@@ -46,12 +46,10 @@ fault, what was done about it and the run that covers it now.
        passive spread leaves the slow corner short of 1 MHz at code 63.
      - blocks
      - R is centred from whole-circuit runs with the real loop delay and
-       timing node (105 kohm), res_generic_po is 2 um wide and MIM units are
-       15.66 um. With the comparator's input capacitance now small and
-       steady, the kit's passive spread alone needs 57 of the 60 codes from
-       2 to 61: the trim runs at 105.5 kohm found codes 3, 28 and 61 at the
-       fast, typical and slow corners, so about one code is left at each
-       end.
+       timing node (116.5 kohm at 27 C), res_generic_po is 2 um wide and MIM
+       units are 15.66 um. The kit's passive spread alone needs 55 of the 60
+       codes from 2 to 61: the trim runs found codes 4, 28 and 59 at the
+       fast, typical and slow corners, so two codes are left at each end.
      - trim bench prints ``code``; row ``trim_code_margin`` holds it from 2 to
        61 at every corner
    * - DR5
@@ -66,14 +64,14 @@ fault, what was done about it and the run that covers it now.
      - The drift stack is 3.2 to 3.8% one-sided at 125 C and 1.62 V, and 40 dB
        of OTA gain leaves a 1% current error.
      - costs margin
-     - Lengths from the card. The slope of R(T) is nulled at 90 C, not 27 C
-       (R_generic/R_xhigh of 2.12), so that its -179 ppm/K at 27 C offsets
-       the drift of the rest of the loop, which the drift bench read as
-       -4.0% at 125 C, 1.62 V and +1.3% at -40 C, 1.98 V at tt with the slope
-       nulled at 27 C. A two-stage Miller OTA gives 85 to 93 dB of
-       loop gain. The comparator alone takes 61 to 68 ns, against
-       20 ns for the whole loop; it moves by about 10% over temperature, and
-       the drift rows judge what that leaves (see doc/failures.rst).
+     - Lengths from the card. A two-stage Miller OTA gives 85 to 93 dB of
+       loop gain. The comparator was slow (61 to 82 ns) and its delay grew
+       as the supply fell, which alone moved the frequency by 4.7% between
+       1.62 and 1.98 V at ss and -40 C. A clamp on its output node and a
+       degenerated load bring it to 12 to 19 ns. The slope of R(T) is then
+       nulled at 50 C (R_generic/R_xhigh of 2.50), which splits the worst of
+       the cold and hot ends, and R's curvature is what remains (see
+       doc/failures.rst).
      - loop bench ``loop_gain_db`` (row ``ota_gain``); bias bench
        ``fb_minus_vref_mv``; drift rows
    * - DR7
@@ -108,9 +106,11 @@ fault, what was done about it and the run that covers it now.
    * - DR11
      - Extracted whole-circuit transients could take over 20 s of CPU each.
      - costs margin
-     - Each transient stops three periods after it settles. One schematic
-       transient is timed and recorded in the README.
-     - README, CI time
+     - One schematic transient is timed and recorded in the README. The
+       transients still run a fixed 12.5 to 14 us rather than three periods
+       after they settle, and a schematic run already takes 47 to 55 s of
+       CPU, so the item stays open.
+     - README; pending (``transient_time``)
    * - R2-1
      - In fc_freq_check, EN low stops CLK, so a synchroniser clocked by CLK
        never sees EN low. PASS and the open window survive a trim change, and

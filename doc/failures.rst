@@ -292,3 +292,18 @@ nodes at hundreds of volts. They showed up in three ways.
   20 uV of VSS. The fault run then reads a 1.92% step at tt and slow_cold,
   and every mismatch sample gives a value. The loop bench, whose operating
   point has EN high, keeps a node set and fails when FB is off VREF.
+
+Latch falling back after a short set pulse
+------------------------------------------
+
+In one mismatch sample of the drift run (tt, 125 C, 1.62 V) one period was
+543 ns against 1016 ns for the others, and the row read +15.9%. SETB rose, Q
+rose to 1.4 V, and then fell back without SETA, so CB charged a second time.
+
+- Cause: the phase logic followed Q. Q rising ended PHB at once, CB was
+  discharged, and the comparator, now fast, dropped SETB before QB had
+  fallen through its three series NMOS. With SETB gone the latch returned to
+  its old state.
+- Fix: the phases follow the latch's second output to move (PHA ends on QN
+  rising, PHB on QBN rising), so a capacitor starts to discharge only once
+  the latch holds itself. The same sample then runs at 1021 ns every period.
