@@ -290,7 +290,12 @@ nodes at hundreds of volts. They showed up in three ways.
   trim and drift runs) holds FB and the res_xhigh_po nodes at VSS with
   ``.ic`` for the operating point only. Their true values there are within
   20 uV of VSS. The fault run then reads a 1.92% step at tt and slow_cold,
-  and every mismatch sample gives a value. The loop bench, whose operating
+  and every mismatch sample gives a value.
+- With only the resistor held, the whole-circuit operating point often
+  solved to a state with the latch set and RUN high while EN was low, a state
+  that the clamp made consistent by starving the bias. Once, after a latch
+  change, that state sent a 13 ns runt to CLK as EN rose. RUN and Q are now
+  held low with the resistor, which is their true state with EN low. The loop bench, whose operating
   point has EN high, keeps a node set and fails when FB is off VREF.
 
 Latch falling back after a short set pulse
@@ -304,6 +309,13 @@ rose to 1.4 V, and then fell back without SETA, so CB charged a second time.
   discharged, and the comparator, now fast, dropped SETB before QB had
   fallen through its three series NMOS. With SETB gone the latch returned to
   its old state.
-- Fix: the phases follow the latch's second output to move (PHA ends on QN
-  rising, PHB on QBN rising), so a capacitor starts to discharge only once
-  the latch holds itself. The same sample then runs at 1021 ns every period.
+- First fix: the phases follow the latch's second output to move (PHA ends
+  on QN rising, PHB on QBN rising). That sample then ran at 1021 ns every
+  period, but another (tt, -40 C, 1.98 V) stopped after three periods with Q
+  at 0.85 V and QB at 0.89 V. QBN had switched while QB was still near the
+  latch's metastable level, so the set pulse ended there and the latch stayed
+  balanced, which ngspice, without noise, holds for ever.
+- Fix: QN and QBN come from skewed inverters (weak ``w=0.42 l=1`` PMOS,
+  ``w=1`` NMOS) that switch near 0.55 V, well below that level, so a phase
+  ends only once the latch is past it. Both samples then run at a steady
+  period.

@@ -164,8 +164,8 @@ cload clk 0 200f
 xlone lone 0 0 sky130_fd_pr__res_xhigh_po w={lone[0]:g} l={lone[1]:g}
 ilone 0 lone 1u
 .save v(clk) v(lone) i(vdd)
-* timing resistor held at VSS for the EN-low operating point only
-.ic v(xdut.fb)=0 v(xdut.xiref.xrx0.t1)=0 v(xdut.xiref.xrx0.t2)=0 v(xdut.xiref.rt1)=0
+* RUN, Q and the timing resistor held low for the EN-low operating point only
+.ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.xrx0.t1)=0 v(xdut.xiref.xrx0.t2)=0 v(xdut.xiref.rt1)=0
 .tran 1n {STOP:g} 0 2n
 .control
 set num_threads=1

@@ -25,8 +25,8 @@ XMqb3n nqb2 RUNL VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 p
 * RUN LATCH
 * Transparent only while Q is low, so EN falling during a high phase waits
 * for that phase to end and no runt reaches CLK.
-XMgp QN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMgn QN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMgp QN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, switches near 0.55 V
+XMgn QN Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMebp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMebn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs1p S1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -52,13 +52,13 @@ XMrdp RUN RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMrdn RUN RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SETTLED OUTPUTS
-* The phases follow QN and QBN, the latch's second output to move. A phase
-* therefore ends, and its capacitor starts to discharge, only once the
-* latch holds itself. Driven from Q, the discharge ended the set pulse
-* before QB fell in one mismatch sample at 125 C and 1.62 V, and the latch
-* fell back.
-XMqbnp QBN QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMqbnn QBN QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The phases follow QN and QBN, inverted from the latch output that moves
+* second, through inverters that switch near 0.55 V, well below the
+* latch's metastable level of about 0.85 V. A phase therefore ends, and its
+* capacitor starts to discharge, only once the latch is past that level and
+* holds itself, whatever the set pulse does after.
+XMqbnp QBN QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, switches near 0.55 V
+XMqbnn QBN QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PHASE A
 * PAP = NOR(QN, PBD): high only once PHB has been low for the delay.
