@@ -309,13 +309,19 @@ rose to 1.4 V, and then fell back without SETA, so CB charged a second time.
   discharged, and the comparator, now fast, dropped SETB before QB had
   fallen through its three series NMOS. With SETB gone the latch returned to
   its old state.
-- First fix: the phases follow the latch's second output to move (PHA ends
-  on QN rising, PHB on QBN rising). That sample then ran at 1021 ns every
-  period, but another (tt, -40 C, 1.98 V) stopped after three periods with Q
-  at 0.85 V and QB at 0.89 V. QBN had switched while QB was still near the
-  latch's metastable level, so the set pulse ended there and the latch stayed
-  balanced, which ngspice, without noise, holds for ever.
-- Fix: QN and QBN come from skewed inverters (weak ``w=0.42 l=1`` PMOS,
-  ``w=1`` NMOS) that switch near 0.55 V, well below that level, so a phase
-  ends only once the latch is past it. Both samples then run at a steady
-  period.
+- First fix: the phases followed the latch's second output to move (PHA
+  ended on QN rising, PHB on QBN rising). That sample then ran at 1021 ns
+  every period, but another (tt, -40 C, 1.98 V) stopped after three periods
+  with Q at 0.85 V and QB at 0.89 V. QBN had switched while QB was still near
+  the latch's metastable level, so the set pulse ended there and the latch
+  stayed balanced, which ngspice, without noise, holds for ever.
+- Second fix: QN and QBN from skewed inverters (weak ``w=0.42 l=1`` PMOS)
+  that switch at 0.61 to 0.71 V, below the metastable level of 0.72 to
+  0.93 V. Both samples then ran steadily, but at ss, -40 C, 1.62 V single
+  periods came 130 ns long, and the drift run read -5.37% there.
+- Fix: the phases follow Q and QB again, and a capacitor's discharge
+  (PHA_B, PHB_B) starts only once its phase has been low for the dead-time
+  delay, through a NOR of the phase and its delayed copy. The comparator
+  holds its set input for that time, so the latch completes its flip. The
+  discharge still stops one gate after its phase starts, ahead of the
+  steering switch. Both samples run at a steady period.

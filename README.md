@@ -3,8 +3,8 @@
 feldspar-clock is a 1 MHz RC relaxation oscillator for SKY130. It clocks the
 readout of a sensor chip, so the part runs without a host clock. Two MIM
 capacitors are charged in turn by a trimmed copy of I = VREF/R, where VREF is a
-third of the supply and R is a poly resistor whose first-order temperature
-coefficient is cancelled. Each ramp is compared with the same VREF by its own
+third of the supply and R is a series pair of poly resistors whose temperature
+slope is nulled at 50 C. Each ramp is compared with the same VREF by its own
 long-channel PMOS-input comparator, which keeps flicker noise and offset drift
 off the threshold crossing. Because the charging current and the threshold both
 follow VREF, the supply cancels:
@@ -42,6 +42,20 @@ RUN┤fc_ladder├──┬─►┤ fc_ota ├───►┤ fc_iref ├──
 ## Results
 
 RESULTS_TABLE
+
+## Blocks
+
+| Block | Circuit |
+|---|---|
+| fc_ladder | six res_high_po units, VREF = VDD/3, off when RUN is low |
+| fc_ota | two-stage Miller OTA, lvt PMOS pair, 12-unit tail and second stage from PG |
+| fc_iref | native NMOS pass device, res_xhigh_po and res_generic_po in series (116.5 kohm at 27 C), 104-unit PG diode, start-up injector |
+| fc_trim | 72 fixed and 63 binary-weighted PG units (w=1, l=8), selected by TRIM |
+| fc_switches | NMOS steering and discharge switches for CA and CB |
+| fc_caps | two MIM banks of eight interleaved 15.66 um units, 4.00 pF each |
+| fc_comparator | lvt PMOS pair (w=16, l=2), degenerated lvt NMOS mirror, replica-biased clamp on the first-stage output, common-source second stage |
+| fc_latch | NAND SR latch with the RUN latch and non-overlapping phases |
+| fc_outbuf | CLK driver into 200 fF |
 
 ## Ports
 
@@ -96,7 +110,7 @@ review's cases and a planted fault.
 | startup | whole circuit from EN low; a second run drops EN 3 ns after the fourth CLK rise | first_edge_us, latch_resolve_ns, shortest_pulse_ratio, clk_ends_low |
 | bias | fc_ladder, fc_ota and fc_iref with a PG load, EN step | settle_us, fb_minus_vref_mv, tail_vsd_mv, ota_out_vsd_mv, pass_vds_mv |
 | loop | the reference loop broken at the pass-device gate | phase_margin_deg, loop_gain_db |
-| dac | fc_iref, fc_trim and fc_switches, CA ramped to VREF + 50 mV, 64 codes | span_ratio, max_step_pct, min_step_pct, code63_ramp_change_pct |
+| dac | fc_iref, fc_trim and fc_switches, each code brought up from EN low, CA ramped to VREF + 50 mV, 64 codes | span_ratio, max_step_pct, min_step_pct, code63_ramp_change_pct |
 | comparator_noise | one comparator at its trip point, .noise | flicker_corner_khz, noise_uvrms, delay_ns |
 | jitter | comparator and fc_ladder at the crossing, .noise 10 Hz to 10 MHz | period_jitter_pct (an estimate) |
 | trim | command bench: code search on transistors at 27 C and 1.8 V | code, best_error_pct |
