@@ -125,4 +125,4 @@ fault, what was done about it and the run that covers it now.
 Cases that were worked and hold: the charge shared between IOUT and the next
 capacitor cancels over a half period; the comparator kickback on VREF mostly
 cancels against the gate-charge release on the timing node; the bias loop's
-phase margin is 81 to 85 degrees in the loop bench.
+phase margin is 71.6 to 81.0 degrees in the loop bench.

@@ -269,6 +269,14 @@ became -3.00% (ff, 125 C, 1.62 V).
   the delay grows as the supply falls.
 - Putting the ramp on the pair's output side, with one more inverter, gave
   73.5 and 52.8 ns only.
+- Fix: the clamped comparator (see the comparator delay entry) moves the
+  supply term to about -0.4% at 1.62 V. With the smaller loop delay the rest
+  of the loop drifts less, so the slope of R is nulled at 50 C instead of
+  90 C and R is centred again at 116.5 kohm. The clean-clone run at commit
+  236e416 reads -2.59 to +0.41% over the 18 nominal points (worst at ss,
+  -40 C, 1.62 V) and -2.06 to -0.21% over the 32 mismatch points. What
+  remains is mostly the resistor's curvature, which lowers the frequency at
+  both ends, so the 1.5% stretch row is still missed.
 
 False operating points of the timing resistor
 ---------------------------------------------

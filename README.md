@@ -41,7 +41,55 @@ RUN┤fc_ladder├──┬─►┤ fc_ota ├───►┤ fc_iref ├──
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `make test` run (`signoff run
+signoff/feldspar_clock.toml`) on a clean clone at commit 236e416, on the
+schematic netlists with estimated wire loads. Nothing is extracted yet. The
+range runs over the three corners (tt at 1.8 V and 27 C, slow_cold at ss,
+1.62 V, -40 C, fast_hot at ff, 1.98 V, 125 C) and over the row's
+temperatures, supplies and mismatch samples.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| function_typ, code 100000 | 0.9 to 1.1 MHz | 1.037 MHz | tt |
+| function_corners | at least 5 cycles | 6 to 9 | slow_cold |
+| trim_accuracy | ±1% | -0.30 to +0.45% (codes 4, 28, 59) | fast_hot |
+| drift | ±4% | -2.59 to +0.41% | slow_cold, -40 C, 1.62 V |
+| drift_mismatch, 8 samples | ±4% | -2.06 to -0.21% | tt, 125 C, 1.62 V |
+| jitter (estimate) | at most 0.05% | 0.014 to 0.017% | fast_hot |
+| duty | 45 to 55% | 49.99 to 50.00% | slow_cold |
+| supply_current | at most 60 uA | 27.4 uA | tt |
+| startup | at most 10 us | 0.93 to 6.28 us | slow_cold |
+| loop_stability | at least 45 deg | 71.6 to 81.0 deg | fast_hot |
+| bias_startup | at most 5 us | 2.98 to 3.85 us | slow_cold |
+| trim_span | at least 1.857 | 1.875 | all |
+| trim_step | at most 1% | 0.966% | all |
+| trim_monotonic | at least 0% | 0.966% | all |
+| trim_monotonic_mismatch, 8 samples | at least 0% | 0.37 to 0.92% | tt |
+| flicker_corner | at most 10 kHz | 4.5 to 7.2 kHz | slow_cold |
+| model_agreement | ±1% | not built | |
+| logic_bench, logic_reset | 0 | not built | |
+| flow rows | | not built | |
+| drift_stretch (stretch) | ±1.5% | -2.59%, missed | slow_cold, -40 C, 1.62 V |
+| jitter_stretch (stretch) | at most 0.02% | 0.017%, met | fast_hot |
+
+The project's own rows keep the design review's cases:
+
+| Row | Limit | Result |
+|---|---|---|
+| ota_tail_headroom, also at 1.62 V | at least 150 mV | 332 mV and up |
+| ota_output_headroom, also at 1.62 V | at least 150 mV | 304 mV and up |
+| bias_fb_error, also at 1.62 V | ±3 mV | at most 0.006 mV |
+| ota_gain | at least 60 dB | 88.3 to 93.2 dB |
+| trim_ramp_change | at most 2.5% | 0.11 to 0.56% |
+| trim_code_margin | 2 to 61 | 4 to 59 |
+| latch_resolve | at most 50 ns | 0.42 to 0.89 ns |
+| no_runt | at least 0.9 | 0.995 and up |
+| clock_stops_low | 1 | 1 |
+
+The comparator_noise bench reads a delay of 13.4 to 19.8 ns and
+105 to 153 uVrms of noise over the three corners. The planted fault
+(`trim_group_count`) is caught by the trim_step row. Open items, with their
+reasons, are listed in `signoff/pending`.
 
 ## Blocks
 
@@ -136,7 +184,14 @@ nothing.
 
 ## Simulation time
 
-TIMING_NOTE
+One whole-circuit transient (the osc bench, 14 us, schematic, one ngspice
+thread) took 47 s of CPU at tt and 55 s at slow_cold, timed with
+`/usr/bin/time` on this machine's 8-core AMD EPYC while other runs shared the
+cores. The trim and drift benches run about 250 such transients in all,
+and the whole `make test` takes about 21 minutes on 8 cores. The
+transients run a fixed 12.5 to 14 us rather than stopping three periods after
+they settle, and an extracted netlist will be slower, so this stays open in
+`signoff/pending`.
 
 ## Documents
 
