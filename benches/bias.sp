@@ -29,10 +29,8 @@ XMcompa vdd_fixture vref vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=8
 XMcompb vdd_fixture vref vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * FALSE OPERATING POINT
-* The res_xhigh_po body turns negative above about 155 V, so the operating
-* point with EN low can settle with the timing resistor's nodes at hundreds of
-* volts. The true state has them within microvolts of VSS, and .ic holds them
-* there for the operating point only.
+* Timing resistor held at its EN-low value for the operating point only
+* (doc/failures.rst, false operating points of the timing resistor)
 .ic v(fb)=0 v(xiref.xrx0.t1)=0 v(xiref.xrx0.t2)=0 v(xiref.rt1)=0
 
 .control

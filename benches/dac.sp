@@ -42,10 +42,8 @@ vramp ca 0 pwl(0 0 20u 0 1 {vdd / 3} 1.1 {ramp_top})
 .save i(vramp) v(vref) v(fb)
 
 * FALSE OPERATING POINT
-* The res_xhigh_po body turns negative above about 155 V, so the operating
-* point with EN low can settle with the timing resistor's nodes at hundreds of
-* volts. The true state has them within microvolts of VSS, and .ic holds them
-* there for the operating point only.
+* Timing resistor held at its EN-low value for the operating point only
+* (doc/failures.rst, false operating points of the timing resistor)
 .ic v(fb)=0 v(xiref.xrx0.t1)=0 v(xiref.xrx0.t2)=0 v(xiref.rt1)=0
 
 .control

@@ -23,12 +23,8 @@ cload clk 0 200f
 
 .save v(clk) v(en) v(vdd) v(xdut.phb)
 * FALSE OPERATING POINT
-* The res_xhigh_po body turns negative above about 155 V, so the operating
-* point with EN low can settle with the timing resistor's nodes at hundreds of
-* volts. The true state has them within microvolts of VSS, and .ic holds them
-* there for the operating point only. RUN and Q are held low with them: with
-* the resistor clamped, a state with the latch set and RUN high also solved,
-* and it sent a runt to CLK when EN rose.
+* RUN, Q and the timing resistor held at their EN-low values for the operating
+* point only (doc/failures.rst, false operating points of the timing resistor)
 .ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.xrx0.t1)=0 v(xdut.xiref.xrx0.t2)=0 v(xdut.xiref.rt1)=0
 .tran 1n 14u 0 2n
 
