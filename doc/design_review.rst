@@ -48,8 +48,9 @@ fault, what was done about it and the run that covers it now.
      - R is centred from whole-circuit runs with the real loop delay and
        timing node (116.5 kohm at 27 C), res_generic_po is 2 um wide and MIM
        units are 15.66 um. The kit's passive spread alone needs 55 of the 60
-       codes from 2 to 61: the trim runs found codes 4, 28 and 59 at the
-       fast, typical and slow corners, so two codes are left at each end.
+       codes from 2 to 61: the trim runs at commit 236e416 found codes 4, 28
+       and 59 at the fast, typical and slow corners, so two codes are left at
+       each end.
      - trim bench prints ``code``; row ``trim_code_margin`` holds it from 2 to
        61 at every corner
    * - DR5
@@ -64,14 +65,15 @@ fault, what was done about it and the run that covers it now.
      - The drift stack is 3.2 to 3.8% one-sided at 125 C and 1.62 V, and 40 dB
        of OTA gain leaves a 1% current error.
      - costs margin
-     - Lengths from the card. A two-stage Miller OTA gives 85 to 93 dB of
+     - Lengths from the card. A two-stage Miller OTA gives 88 to 93 dB of
        loop gain. The comparator was slow (61 to 82 ns) and its delay grew
        as the supply fell, which alone moved the frequency by 4.7% between
-       1.62 and 1.98 V at ss and -40 C. A clamp on its output node and a
-       degenerated load bring it to 12 to 19 ns. The slope of R(T) is then
-       nulled at 50 C (R_generic/R_xhigh of 2.50), which splits the worst of
-       the cold and hot ends, and R's curvature is what remains (see
-       doc/failures.rst).
+       1.62 and 1.98 V at ss and -40 C (drift run at commit 5af4ad8). A
+       clamp on its output node and a degenerated load bring it to 13 to
+       20 ns. The slope of R(T) is then nulled at 50 C (R_generic/R_xhigh of
+       2.50), which splits the worst of the cold and hot ends, and R's
+       curvature is what remains (see doc/failures.rst). The gain, delay and
+       drift figures now come from the clean-clone run at commit 236e416.
      - loop bench ``loop_gain_db`` (row ``ota_gain``); bias bench
        ``fb_minus_vref_mv``; drift rows
    * - DR7
@@ -125,4 +127,5 @@ fault, what was done about it and the run that covers it now.
 Cases that were worked and hold: the charge shared between IOUT and the next
 capacitor cancels over a half period; the comparator kickback on VREF mostly
 cancels against the gate-charge release on the timing node; the bias loop's
-phase margin is 71.6 to 81.0 degrees in the loop bench.
+phase margin is 71.6 to 81.0 degrees in the loop bench (run at commit
+236e416).

@@ -72,8 +72,9 @@ drain voltages that headroom allows set the limit.
 
 - Fix: a second, inverting stage (an NMOS drive of two load units against 12
   PG units), Miller compensation through about 140 kohm of res_high_po, and
-  the first stage's inputs swapped to keep the loop's sign. The loop bench
-  reads 85 to 93 dB and the bias bench at most 0.006 mV of FB - VREF.
+  the first stage's inputs swapped to keep the loop's sign. In the
+  clean-clone run at commit 236e416 the loop bench reads 88.3 to 93.2 dB and
+  the bias bench at most 0.006 mV of FB - VREF.
 - A first two-stage version, with a 20-unit tail, a 10-unit second stage and
   1.8 pF of Miller capacitance, settled in 5.5 us at slow_cold, against 5 us.
   The capacitor coupled the first stage's start-up swing into VG, and the
@@ -213,9 +214,10 @@ together. The comparator alone takes 61 to 68 ns on the standard ramp
   on a replica of the second-stage device at a quarter of its trip density,
   fed by two PG units). It holds V1 just under the second stage's trip, so
   the mirror stays saturated. With the degenerated ``w=12 l=2`` load the
-  comparator_noise bench reads 12.5 to 18.9 ns, and the comparator in the
-  oscillator at slow_cold takes 18.5 ns at 1.62 V and 11.8 ns at 1.98 V
-  (it took 82.0 and 57.4 ns). The clamp still carries a little current at the
+  comparator_noise bench in the clean-clone run at commit 236e416 reads 13.4
+  to 19.8 ns over the three corners. A probe of the oscillator at slow_cold,
+  with R still at 105 kohm, put the comparator at 18.5 ns at 1.62 V and
+  11.8 ns at 1.98 V (it took 82.0 and 57.4 ns). The clamp still carries a little current at the
   trip, which sets the offset near -3.4 mV.
 
 Sizing model against the comparator bench
@@ -225,8 +227,8 @@ Sizing model against the comparator bench
 (pair ``w=16 l=2``, lvt load ``w=6 l=14``, before the load was degenerated)
 as 12.6 kHz at tt; the comparator_noise bench, whose ``.noise`` runs the
 whole comparator, read 5.8 kHz at tt and 6.7 kHz at ss, -40 C. For the
-degenerated ``w=12 l=2`` load the script reads 9.9 kHz and the bench 6.3 kHz
-at tt.
+degenerated ``w=12 l=2`` load the script reads 9.9 kHz and the bench, in the
+clean-clone run at commit 236e416, 5.8 kHz at tt.
 
 - Cause, in part: the model's white floor leaves out the second stage and
   the bias, so it is lower than the bench's (31.5 against 41.7 nV/rtHz), and
@@ -255,8 +257,8 @@ for 125 C, 1.62 V, and +1.29%, +1.79% and +1.45% for -40 C, 1.98 V.
 Drift at -40 C and 1.62 V on the slow corner
 --------------------------------------------
 
-With the slope nulled at 90 C the whole drift run (schematic, nominal and eight
-mismatch samples at tt) met the row everywhere but one point: -4.48% at ss,
+With the slope nulled at 90 C the whole signoff run at commit 5af4ad8
+(schematic, nominal and eight mismatch samples at tt) met the drift row everywhere but one point: -4.48% at ss,
 -40 C, 1.62 V, where the estimate had been about -2.1%. The worst hot point
 became -3.00% (ff, 125 C, 1.62 V).
 
@@ -303,8 +305,9 @@ nodes at hundreds of volts. They showed up in three ways.
   solved to a state with the latch set and RUN high while EN was low, a state
   that the clamp made consistent by starving the bias. Once, after a latch
   change, that state sent a 13 ns runt to CLK as EN rose. RUN and Q are now
-  held low with the resistor, which is their true state with EN low. The loop bench, whose operating
-  point has EN high, keeps a node set and fails when FB is off VREF.
+  held low with the resistor, which is their true state with EN low. The
+  loop bench, whose operating point has EN high, keeps a node set and fails
+  when FB is off VREF.
 
 Latch falling back after a short set pulse
 ------------------------------------------
@@ -332,4 +335,6 @@ rose to 1.4 V, and then fell back without SETA, so CB charged a second time.
   delay, through a NOR of the phase and its delayed copy. The comparator
   holds its set input for that time, so the latch completes its flip. The
   discharge still stops one gate after its phase starts, ahead of the
-  steering switch. Both samples run at a steady period.
+  steering switch. Rerun with this latch, both samples run at a steady
+  period, and the clean-clone run at commit 236e416 gives a value at all 32
+  mismatch points of the drift rows (-2.06 to -0.21%).

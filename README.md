@@ -184,11 +184,11 @@ nothing.
 
 ## Simulation time
 
-One whole-circuit transient (the osc bench, 14 us, schematic, one ngspice
-thread) took 47 s of CPU at tt and 55 s at slow_cold, timed with
-`/usr/bin/time` on this machine's 8-core AMD EPYC while other runs shared the
-cores. The trim and drift benches run about 250 such transients in all,
-and the whole `make test` takes about 21 minutes on 8 cores. The
+One whole-circuit transient (the osc bench at commit 4167e6f, 14 us,
+schematic, one ngspice thread) took 47 s of CPU at tt and 55 s at slow_cold,
+timed with `/usr/bin/time` on this machine's 8-core AMD EPYC while other runs
+shared the cores. The trim and drift benches run about 250 such transients
+in all, and the whole `make test` takes about 21 minutes on 8 cores. The
 transients run a fixed 12.5 to 14 us rather than stopping three periods after
 they settle, and an extracted netlist will be slower, so this stays open in
 `signoff/pending`.
