@@ -39,7 +39,7 @@ def main():
         model = model_fit.compiled_model(runner)(fit, CODE)
         print(f"equation_freq_mhz = {fit.frequency(CODE) / 1e6:.6f}")
         print(f"model_freq_mhz = {model / 1e6:.6f}")
-        transistors = runner.frequency(CODE, corner["temp"], corner["vdd"])
+        transistors = runner.frequency(CODE, corner["temp"], corner["vdd"], bias=fit.bias, expected=model)
         print(f"transistor_freq_mhz = {transistors / 1e6:.6f}")
         print(f"error_pct = {100 * (model / transistors - 1):.4f}")
     except (model_fit.FitError, model_run.ModelError, trim_bench.BenchError, spice_session.SpiceError,

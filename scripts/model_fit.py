@@ -24,6 +24,8 @@ CHARGE_PATH = ROOT / "benches" / "charge_path.sp"
 # settled within 5 us, so every fit starts its ramp after SETTLED.
 BIAS_ON = 0.2e-6
 SETTLED = 6e-6
+# From a guided operating point the ramps start after the node fit's baseline window
+SETTLED_FROM_OPERATING_POINT = 0.8e-6
 
 # DAC FIT
 # Times of the ramp in benches/charge_path.sp. It passes VDD/3 at 1 s and ends
@@ -39,6 +41,7 @@ NODE_HOLD = 200e-9
 # DELAY FIT
 DELAY_WINDOW = 200e-9  # s after the crossing in which the steering phase must fall
 DELAY_LONGEST = 3e-6  # s from the first ramp's start to its crossing
+RAMP_MARGIN = 1.5  # on the ramp time that the fits give, for the first ramp's window
 TYPICAL_DELAY = 16e-9  # s, for the first guess only
 
 
@@ -57,6 +60,7 @@ class Fit:
     vdd: float
     vref: float = 0.0
     currents: dict = field(default_factory=dict)  # A at each code
+    bias: dict = field(default_factory=dict)  # V of the settled reference nodes
     c_node: float = 0.0
     delays: dict = field(default_factory=dict)  # s at each code, crossing to the steering switch opening
     next_ramp_delays: dict = field(default_factory=dict)  # s at each code, crossing to the next ramp's start
@@ -73,7 +77,7 @@ def code_levels(code, vdd):
 
 
 BIAS = """vdd vdd 0 {vdd}
-ven en_drive 0 pwl(0 0 %(on)g 0 %(edge)g {vdd})
+ven en_drive 0 %(enable)s
 ren en_drive en 1k
 xladder vdd 0 en vref fc_ladder
 xota vdd 0 vref fb vg pg fc_ota
@@ -82,7 +86,8 @@ cw_vref vref 0 30f
 cw_pg pg 0 40f
 cw_vg vg 0 5f
 cw_fb fb 0 5f
-""" % {"on": BIAS_ON, "edge": BIAS_ON + 10e-9}
+"""
+EN_RISING = "pwl(0 0 %g 0 %g {vdd})" % (BIAS_ON, BIAS_ON + 10e-9)
 
 TRIM_PINS = "\n".join(f"vt{bit} t{bit}_drive 0 0\nrt{bit} t{bit}_drive t{bit} 1k" for bit in range(6))
 
@@ -90,24 +95,39 @@ TRIM_PINS = "\n".join(f"vt{bit} t{bit}_drive 0 0\nrt{bit} t{bit}_drive t{bit} 1k
 BIAS_IC = ".ic v(fb)=0 v(xiref.xrx0.t1)=0 v(xiref.xrx0.t2)=0 v(xiref.rt1)=0"
 
 
+def bias_lines(bias=None):
+    """The reference blocks, the line that steers their operating point, and the time from which they are settled.
+
+    Without a settled bias EN rises after the start. With the node voltages of
+    an earlier fit at the same corner, temperature and supply, EN is high from
+    the start and those voltages only guide the operating point.
+    """
+    if not bias:
+        return BIAS % {"enable": EN_RISING}, BIAS_IC, SETTLED
+    guide = " ".join(f"v({node})={volts:.5f}" for node, volts in bias.items())
+    return BIAS % {"enable": "{vdd}"}, f".nodeset {guide}", SETTLED_FROM_OPERATING_POINT
+
+
 def dac_deck():
     """fc_ladder, fc_ota and fc_iref, with the dac bench's trim pins and charge path: PHA held on, a slow ramp on CA."""
-    return f"""{BIAS}
+    bias, hold, _ = bias_lines()
+    return f"""{bias}
 .include "{CHARGE_PATH}"
 .options reltol=1e-4
-.save i(vramp) v(vref) v(fb) v(ca)
-{BIAS_IC}
+.save i(vramp) v(vref) v(fb) v(ca) v(vg) v(pg)
+{hold}
 """
 
 
-def node_deck(vref):
+def node_deck(vref, bias=None):
     """The timing node CA with its switches, the other bank and one comparator input, driven from 0 to VREF.
 
     The steering switch is held off with IOUT at VSS, so the charge of the IOUT
     network stays out of the figure. Its channel, about 1 fF, is left out with it.
     """
-    ramp = f"pwl(0 0 {SETTLED:g} 0 {SETTLED + NODE_RAMP:g} {vref:.6f} {SETTLED + NODE_RAMP + NODE_HOLD:g} {vref:.6f})"
-    return f"""{BIAS}
+    lines, hold, start = bias_lines(bias)
+    ramp = f"pwl(0 0 {start:g} 0 {start + NODE_RAMP:g} {vref:.6f} {start + NODE_RAMP + NODE_HOLD:g} {vref:.6f})"
+    return f"""{lines}
 xcomp vdd 0 en ca vref pg seta fc_comparator
 xloadp loadout seta vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xloadn loadout seta 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -125,25 +145,28 @@ riout 0 iout 1k
 vnode node_drive 0 {ramp}
 rnode node_drive ca 1k
 .save i(vnode) v(ca)
-{BIAS_IC}
+{hold}
 """
 
 
-def delay_deck(vdd):
+def delay_deck(vdd, bias=None):
     """Comparator B on the first ramp from fc_trim, with fc_latch, fc_switches and fc_caps behind it.
 
     The latch starts with Q low, so CB charges first. SETA is held low, so
-    the latch flips once and stops with CA charging.
+    the latch flips once and stops with CA charging. The comparator is enabled
+    with the bias, as it is in the running oscillator: enabled with the latch,
+    its output pulses high while its second stage comes up, and from a guided
+    operating point that pulse set the latch.
     """
-    start = SETTLED
-    return f"""{BIAS}
+    lines, hold, start = bias_lines(bias)
+    return f"""{lines}
 {TRIM_PINS}
 vlatch latch_drive 0 pwl(0 0 {start:g} 0 {start + 1e-9:g} {{vdd}})
 rlatch latch_drive latch_en 1k
 xtrim vdd 0 en pg t0 t1 t2 t3 t4 t5 iout fc_trim
 xswitches vdd 0 iout ca cb pha pha_b phb phb_b fc_switches
 xcaps ca cb 0 fc_caps
-xcomp vdd 0 run cb vref pg setb fc_comparator
+xcomp vdd 0 en cb vref pg setb fc_comparator
 rseta 0 seta 1k
 xlatch vdd 0 latch_en seta setb pha pha_b phb phb_b q run fc_latch
 cw_iout iout 0 15f
@@ -158,7 +181,8 @@ cw_phbb phb_b 0 10f
 cw_q q 0 5f
 cw_run run 0 60f
 .save v(cb) v(vref) v(phb) v(pha)
-{BIAS_IC} v(run)=0 v(q)=0
+{hold}
+.ic v(run)=0 v(q)=0
 """
 
 
@@ -228,6 +252,7 @@ class Fitter:
                 raise FitError(f"the bias loop is off its operating point at code {code}")
             ramp = time >= DAC_RAMP_START
             fit.vref = float(vref[-1])
+            fit.bias = {node: float(session.vector(f"v({node})")[-1]) for node in ("vref", "fb", "vg", "pg")}
             fit.currents[code] = harmonic_current(volts[ramp], current[ramp], fit.vref)
             session.command("destroy all")
         self.runner.unload()
@@ -236,24 +261,32 @@ class Fitter:
         """C_node from the charge the timing node takes from 0 to VREF."""
         if not fit.vref:
             raise FitError("the node fit needs VREF from the dac fit")
-        session = self.runner.load_deck("node_fit", node_deck(fit.vref), fit.temp, fit.vdd)
-        stop = SETTLED + NODE_RAMP + NODE_HOLD
+        session = self.runner.load_deck("node_fit", node_deck(fit.vref, fit.bias), fit.temp, fit.vdd)
+        start = bias_lines(fit.bias)[2]
+        stop = start + NODE_RAMP + NODE_HOLD
         session.command(f"tran 1n {stop:g} 0 2n")
         time = session.vector("time")
-        baseline = node_charge(time, session.vector("i(vnode)"), SETTLED - NODE_RAMP - NODE_HOLD, SETTLED)
-        charge = node_charge(time, session.vector("i(vnode)"), SETTLED, stop) - baseline
+        baseline = node_charge(time, session.vector("i(vnode)"), start - NODE_RAMP - NODE_HOLD, start)
+        charge = node_charge(time, session.vector("i(vnode)"), start, stop) - baseline
         end = np.interp(stop, time, session.vector("v(ca)"))
         if abs(end - fit.vref) > 1e-3:
             raise FitError(f"the timing node ended at {end:.4f} V, not at VREF {fit.vref:.4f} V")
         fit.c_node = charge / fit.vref
         self.runner.unload()
 
+    @staticmethod
+    def delay_window(fit, code):
+        """Time from the latch's release that the first ramp, its crossing and the switchover need."""
+        if code in fit.currents and fit.c_node:
+            return min(DELAY_LONGEST, RAMP_MARGIN * fit.c_node * fit.vref / fit.currents[code] + DELAY_WINDOW)
+        return DELAY_LONGEST
+
     def delay(self, fit, code):
         """t_d at one code, from comparator B on the ramp that fc_trim gives."""
-        session = self.runner.load_deck(f"delay_fit_{code}", delay_deck(fit.vdd), fit.temp, fit.vdd)
+        session = self.runner.load_deck(f"delay_fit_{code}", delay_deck(fit.vdd, fit.bias), fit.temp, fit.vdd)
         for source, level in code_levels(code, fit.vdd).items():
             session.command(f"alter {source} dc={level:g}")
-        session.command(f"tran 1n {SETTLED + DELAY_LONGEST:g} 0 2n")
+        session.command(f"tran 1n {bias_lines(fit.bias)[2] + self.delay_window(fit, code):g} 0 2n")
         time = session.vector("time")
         _, fit.delays[code], fit.next_ramp_delays[code] = loop_delay(
             time, session.vector("v(cb)"), session.vector("v(vref)"),

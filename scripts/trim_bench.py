@@ -31,6 +31,9 @@ CHECK_EVERY = 0.5e-6  # s between looks at CLK
 SETTLE_CYCLES = 3
 SETTLE_TOLERANCE = 2e-3  # mean period of three cycles against the three before
 LONGEST_SEGMENT = 25e-6  # s for one code to settle
+GUIDED_TOLERANCE = 5e-3  # V, FB and VREF at a guided operating point
+MEASURED_CYCLES = 4  # periods after the first, in a run from the settled bias
+RUN_MARGIN = 1.1  # on the run length that the expected frequency gives
 
 # RES_XHIGH_PO CARD
 # Body and head of the kit's model card, typed in from its 2 kohm/sq poly
@@ -109,6 +112,27 @@ def settled_frequency(time, clock_volts, vdd, start):
     return None
 
 
+def settled_start_frequency(time, clock_volts, vdd):
+    """Frequency over MEASURED_CYCLES periods after the first, and the last rise, for a run from the settled bias.
+
+    None when the mean of the first half of those periods and of the second
+    half differ by more than SETTLE_TOLERANCE.
+    """
+    rises = clock.crossings(np.asarray(time), np.asarray(clock_volts), vdd / 2, True)
+    if len(rises) < MEASURED_CYCLES + 2:
+        return None
+    periods = np.diff(rises)[1:MEASURED_CYCLES + 1]
+    half = MEASURED_CYCLES // 2
+    if abs(periods[half:].mean() / periods[:half].mean() - 1) > SETTLE_TOLERANCE:
+        return None
+    return 1 / periods.mean(), rises[MEASURED_CYCLES + 1]
+
+
+def guided_start_held(fb, vref, bias):
+    """Whether a guided operating point has FB on VREF and VREF where the fit had it."""
+    return abs(fb - vref) < GUIDED_TOLERANCE and abs(vref - bias["vref"]) < GUIDED_TOLERANCE
+
+
 def timing_resistor_pieces(netlist):
     """(w, l) of each res_xhigh_po in fc_iref as simulated."""
     found = re.search(r"(?ims)^\.subckt\s+fc_iref\b.*?^\.ends", Path(netlist).read_text())
@@ -159,23 +183,37 @@ class Runner:
         copy.write_text(copy_text)
         return text.replace(found[0], str(copy))
 
-    def _whole_circuit(self, vdd, code, stop):
-        """The top cell with its trim pins at code, a 200 fF load and a lone timing-resistor piece."""
+    def _whole_circuit(self, vdd, code, stop, bias=None):
+        """The top cell with its trim pins at code, a 200 fF load and a lone timing-resistor piece.
+
+        With the settled bias of a block fit, EN is high from the start and the
+        operating point holds only the timing nodes and Q, so the first ramp
+        starts on a settled reference.
+        """
         lone = timing_resistor_pieces(self.netlist)[0]
         bits = "\n".join(f"vbit{bit} bit{bit} 0 dc {vdd if code >> bit & 1 else 0:g}\nrt{bit} bit{bit} trim{bit} 1k"
                          for bit in range(6))
+        if bias is None:
+            enable = f"pwl(0 0 {ENABLE_TIME:g} 0 {ENABLE_TIME + 1e-9:g} {{vdd}})"
+            # RUN, Q and the timing resistor held low for the EN-low operating point only
+            hold = (".ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.xrx0.t1)=0 v(xdut.xiref.xrx0.t2)=0 "
+                    "v(xdut.xiref.rt1)=0")
+        else:
+            enable = "{vdd}"
+            hold = (f".nodeset {' '.join(f'v(xdut.{node})={volts:.5f}' for node, volts in bias.items())}\n"
+                    ".ic v(xdut.ca)=0 v(xdut.cb)=0 v(xdut.q)=0")
         body = f""".include "{ROOT / 'spice' / 'feldspar_clock.spice'}"
+.options klu
 vdd vdd 0 {{vdd}}
-ven en_drive 0 pwl(0 0 200n 0 201n {{vdd}})
+ven en_drive 0 {enable}
 ren en_drive en 1k
 {bits}
 xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 clk feldspar_clock
 cload clk 0 200f
 xlone lone 0 0 sky130_fd_pr__res_xhigh_po w={lone[0]:g} l={lone[1]:g}
 ilone 0 lone 1u
-.save v(clk) v(lone)
-* RUN, Q and the timing resistor held low for the EN-low operating point only
-.ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.xrx0.t1)=0 v(xdut.xiref.xrx0.t2)=0 v(xdut.xiref.rt1)=0
+.save v(clk) v(lone) v(xdut.fb) v(xdut.vref)
+{hold}
 .tran 1n {stop:g} 0 {STEP:g}
 """
         return body, lone
@@ -208,7 +246,7 @@ ilone 0 lone 1u
         self.session.unload()
 
     def transient(self, codes, temp, vdd, correct=True):
-        """Settled frequency at each code in turn, in one transient, and the lone resistor's check.
+        """Settled frequency at each code in turn, in one transient from EN rising, and the lone resistor's check.
 
         Each code runs until SETTLE_CYCLES periods agree with the SETTLE_CYCLES
         before them, then the code changes through the trim pins' source
@@ -235,8 +273,46 @@ ilone 0 lone 1u
                 result = settled_frequency(time, session.vector("clk"), vdd, start)
             frequency, last_rise = result
             found.append((code, frequency))
-            print(f"# code {code} at {temp:g} C, {vdd:g} V{'' if correct else ', card coefficient not restored'}: "
-                  f"{frequency / 1e6:.5f} MHz, measured up to {last_rise * 1e6:.2f} us", flush=True)
+            self._report(code, temp, vdd, correct, frequency, last_rise)
+        self._lone(session, lone, temp, correct)
+        return found
+
+    def settled_run(self, code, temp, vdd, bias, expected):
+        """Frequency at one code from the settled bias, or None where the guided start or the periods did not hold.
+
+        The run lasts MEASURED_CYCLES periods after the first at the expected
+        frequency, with a margin, and is never stopped and resumed, because
+        each resumption moves the time steps and the period with them.
+        """
+        stop = RUN_MARGIN * (MEASURED_CYCLES + 1.5) / expected
+        body, lone = self._whole_circuit(vdd, code, stop, bias)
+        session = self.load_deck("run", body, temp, vdd)
+        session.command("run")
+        held = guided_start_held(session.vector("v(xdut.fb)")[0], session.vector("v(xdut.vref)")[0], bias)
+        result = settled_start_frequency(session.vector("time"), session.vector("clk"), vdd) if held else None
+        if result is None:
+            session.unload()
+            print(f"# code {code} at {temp:g} C, {vdd:g} V: the guided start {'held' if held else 'missed VREF'}, "
+                  f"the periods {'did not agree' if held else 'were not read'}; starting from EN rising instead", flush=True)
+            return None
+        self._report(code, temp, vdd, True, *result)
+        self._lone(session, lone, temp, True)
+        return result[0]
+
+    def frequency(self, code, temp, vdd, correct=True, bias=None, expected=None):
+        """Frequency at one code: from the settled bias where the fits gave one, else from EN rising."""
+        if bias and expected and correct:
+            found = self.settled_run(code, temp, vdd, bias, expected)
+            if found is not None:
+                return found
+        return self.transient([code], temp, vdd, correct)[0][1]
+
+    @staticmethod
+    def _report(code, temp, vdd, correct, frequency, last_rise):
+        print(f"# code {code} at {temp:g} C, {vdd:g} V{'' if correct else ', card coefficient not restored'}: "
+              f"{frequency / 1e6:.5f} MHz, measured up to {last_rise * 1e6:.2f} us", flush=True)
+
+    def _lone(self, session, lone, temp, correct):
         time, lone_volts = session.vector("time"), session.vector("lone")
         steady = (time >= 1e-6) & (time <= 2e-6)
         if steady.sum() < 2:
@@ -245,10 +321,6 @@ ilone 0 lone 1u
         session.unload()
         if correct:
             self.check_lone(lone, resistance, temp)
-        return found
-
-    def frequency(self, code, temp, vdd, correct=True):
-        return self.transient([code], temp, vdd, correct)[0][1]
 
     def check_lone(self, piece, simulated, temp):
         expected = card_resistance(*piece, self.card["sheet"], self.card["head_scale"], self.card["poly_cd"], temp)
@@ -285,7 +357,7 @@ def lone_deviation(simulated, expected, reference=None):
 
 
 def predicted_code(runner):
-    """Trim code that the model predicts at 27 C and 1.8 V, from block fits in the runner's session."""
+    """Trim code that the model predicts at 27 C and 1.8 V, and its fit, from block fits in the runner's session."""
     fit = model_fit.Fit(TRIM_TEMP, TRIM_VDD)
     code, estimate, frequencies = model_fit.predict(model_fit.Fitter(runner), fit, model_fit.compiled_model(runner))
     print(f"model_code_estimate = {estimate:.2f}")
@@ -293,7 +365,14 @@ def predicted_code(runner):
     print(f"vref_v = {fit.vref:.5f}")
     print(f"c_node_pf = {fit.c_node * 1e12:.5f}")
     print(f"t_d_ns = {fit.delays[code] * 1e9:.3f}")
-    return code
+    return code, fit, frequencies[code]
+
+
+def moved_bias(runner, trim, code, temp, vdd):
+    """Reference node voltages at temp and vdd from the dac fit at one code, and the frequency it leads one to expect."""
+    fit = model_fit.Fit(temp, vdd)
+    model_fit.Fitter(runner).dac(fit, [code])
+    return fit.bias, 1 / (2 * (trim.c_node * fit.vref / fit.currents[code] + trim.delays[code]))
 
 
 def neighbours(code):
@@ -315,17 +394,21 @@ def main(argv=None):
     try:
         corner = corner_from_environment()
         runner = Runner(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        code = predicted_code(runner)
+        code, fit, expected = predicted_code(runner)
         print(f"code = {code}")
         if arguments.bench == "trim":
-            found = dict(runner.transient(neighbours(code), TRIM_TEMP, TRIM_VDD))
+            # the current, and so roughly the frequency, goes as 72 + code
+            found = {near: runner.frequency(near, TRIM_TEMP, TRIM_VDD, bias=fit.bias,
+                                            expected=expected * (72 + near) / (72 + code))
+                     for near in neighbours(code)}
             best = min(found, key=lambda near: abs(error_pct(found[near])))
             print(f"trimmed_freq_mhz = {found[code] / 1e6:.6f}")
             print(f"best_code = {best}")
             print(f"best_error_pct = {error_pct(found[best]):.4f}")
         elif arguments.bench == "drift":
-            trimmed = runner.frequency(code, TRIM_TEMP, TRIM_VDD)
-            moved = runner.frequency(code, corner["temp"], corner["vdd"])
+            trimmed = runner.frequency(code, TRIM_TEMP, TRIM_VDD, bias=fit.bias, expected=expected)
+            bias, moved_expected = moved_bias(runner, fit, code, corner["temp"], corner["vdd"])
+            moved = runner.frequency(code, corner["temp"], corner["vdd"], bias=bias, expected=moved_expected)
             print(f"trimmed_freq_mhz = {trimmed / 1e6:.6f}")
             print(f"drift_pct = {100 * (moved / trimmed - 1):.4f}")
             print(f"lone_resistor_error_pct = {runner.lone_error:.4f}")

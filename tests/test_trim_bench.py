@@ -183,3 +183,39 @@ def test_settled_frequency_counts_only_after_start():
     frequency, _ = trim_bench.settled_frequency(time, volts, 1.8, 6.1e-6)
     assert frequency == pytest.approx(2e6, rel=2e-3)
     assert trim_bench.settled_frequency(time, volts, 1.8, 9.1e-6) is None
+
+
+# RUNS FROM THE SETTLED BIAS
+def test_settled_start_frequency_skips_the_first_period():
+    periods = [1.5e-6] + [1.0e-6] * 4 + [0.5e-6]
+    time, volts = _clock(periods)
+    frequency, last_rise = trim_bench.settled_start_frequency(time, volts, 1.8)
+    assert frequency == pytest.approx(1e6, rel=2e-3)
+    assert last_rise == pytest.approx(0.2e-6 + 1.5e-6 + 4e-6, abs=2e-9)
+
+
+def test_settled_start_frequency_is_the_mean_period():
+    periods = [1.0e-6, 1.0e-6, 1.001e-6, 0.999e-6, 1.002e-6]
+    time, volts = _clock(periods, step=0.1e-9)
+    frequency, _ = trim_bench.settled_start_frequency(time, volts, 1.8)
+    assert frequency == pytest.approx(1 / 1.0005e-6, rel=2e-4)
+
+
+def test_settled_start_frequency_rejects_a_drifting_clock_either_way():
+    for factor in (1.01, 0.99):
+        periods = [1.0e-6 * factor ** index for index in range(6)]
+        time, volts = _clock(periods)
+        assert trim_bench.settled_start_frequency(time, volts, 1.8) is None
+
+
+def test_settled_start_frequency_needs_every_period():
+    time, volts = _clock([1.0e-6] * 4)
+    assert trim_bench.settled_start_frequency(time, volts, 1.8) is None
+
+
+def test_guided_start_held_judges_both_nodes():
+    bias = {"vref": 0.6}
+    assert trim_bench.guided_start_held(0.601, 0.6005, bias)
+    assert not trim_bench.guided_start_held(0.0, 0.6, bias)
+    assert not trim_bench.guided_start_held(0.6, 0.0, bias)
+    assert not trim_bench.guided_start_held(0.7, 0.7, bias)
