@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM := signoff sim signoff/feldspar_clock.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all model netlists check-netlists layout osc pytest signoff test crossings mismatch-corners drift-uncorrected sweep plots datasheet-plots clean
+.PHONY: all model netlists check-netlists layout osc pytest signoff test crossings mismatch-corners drift-uncorrected drift-stack sweep plots datasheet-plots clean
 
 all: netlists layout model
 
@@ -31,8 +31,9 @@ plots: layout
 	$(PYTHON_EXE) scripts/layout_png.py
 
 # ONE RUN AT TYPICAL
-osc:
-	$(SIM) osc --corner tt --out build/osc
+# The drawn cells are simulated from their layouts, so they are drawn first.
+osc: layout
+	$(SIM) osc --corner tt --samples 0 --out build/osc
 
 # TESTS
 pytest:
@@ -70,6 +71,11 @@ drift-uncorrected:
 	-signoff sim sweeps/uncorrected.toml drift_uncorrected -j $(SWEEP_CORES) --out build/uncorrected
 	python3 scripts/sweep_table.py doc/drift_uncorrected.rst --spec build/uncorrected/spec --title "Drift without the restored resistor coefficient" \
 		--introduction "The drift bench with ngspice's res_xhigh_po body left without the card's temperature coefficient, from make drift-uncorrected (sweeps/uncorrected.toml) at commit $(COMMIT), with the comparator, switches and capacitors extracted. It gates nothing."
+
+drift-stack: layout model
+	-signoff sim sweeps/drift_stack.toml stack --corner tt,slow_cold,fast_hot --samples 0 -j $(SWEEP_CORES) --out build/drift_stack
+	python3 scripts/drift_stack.py gather doc/drift_stack.csv doc/drift_stack.rst build/drift_stack/spec/stack/*/command.log \
+		--introduction "The drift of the model's equation at each drift point, split into the parts that move it, from make drift-stack (sweeps/drift_stack.toml) at commit $(COMMIT), with the comparator, switches and capacitors extracted. Each part moves one parameter of the block fits from its value at 27 C and 1.8 V and holds the rest. R_eff is VREF over I(code), the timing resistor over the mirror ratio, so VREF's own change cancels. Rest is what the sum of the parts leaves of the drift."
 
 sweep: model
 	-signoff sim sweeps/model_sweep.toml sweep --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/model_sweep
