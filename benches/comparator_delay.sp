@@ -16,9 +16,9 @@ XRtop2 tap inm 0 sky130_fd_pr__res_high_po w=1 l=3
 XRbottom inm 0 0 sky130_fd_pr__res_high_po w=1 l=3
 
 * BIAS
-* The reference's 104-unit output diode, carrying VREF over the typical timing resistor
-XMpg pg pg vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=104 m=104 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ipg pg 0 {vdd / 3 / 113.6e3}
+* The comparator's own configuration lists no bias cell, so the deck includes it
+.include ../spice/fc_cbias.spice
+Xbias vdd_fixture 0 en pgc fc_cbias
 
 * RAMP INPUT
 * One timing node of eight 15.66 um MIM units, charged through 1 kohm
@@ -34,7 +34,7 @@ XC6 inp 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XC7 inp 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * DEVICE UNDER TEST
-Xdut vdd_cmp 0 en inp inm pg out fc_comparator
+Xdut vdd_cmp 0 en inp inm pgc out fc_comparator
 
 * LATCH INPUT LOAD
 XMloadp load out vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

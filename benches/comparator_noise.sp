@@ -19,10 +19,8 @@ XRtop1 vdd_fixture tap 0 sky130_fd_pr__res_high_po w=1 l=3
 XRtop2 tap inm 0 sky130_fd_pr__res_high_po w=1 l=3
 XRbottom inm 0 0 sky130_fd_pr__res_high_po w=1 l=3
 
-* PG FIXTURE
-* 104-unit diode as in fc_iref, fed with VREF/R at the typical R
-XMpg pg pg vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=104 m=104 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ipg pg 0 {vdd / 3 / 113.6e3}
+* BIAS
+Xbias vdd_fixture 0 en pgc fc_cbias
 
 * RAMP INPUT
 * DC and AC for the trip point and noise, the standard ramp in the transient
@@ -33,7 +31,7 @@ Vsense inp_node inp 0
 Rcb cb 0 1k
 
 * DEVICE UNDER TEST
-Xdut vdd_cmp 0 en inp inm pg out fc_comparator
+Xdut vdd_cmp 0 en inp inm pgc out fc_comparator
 
 * LATCH INPUT LOAD
 XMloadp load out vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

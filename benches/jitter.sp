@@ -27,10 +27,8 @@ Ren en_source en 1k
 * REFERENCE
 Xladder vdd_ladder 0 en vref fc_ladder
 
-* PG FIXTURE
-* 104-unit diode as in fc_iref, fed with VREF/R at the typical R
-XMpg pg pg vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=104 m=104 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ipg pg 0 {vdd / 3 / 113.6e3}
+* BIAS
+Xbias vdd_fixture 0 en pgc fc_cbias
 
 * RAMP NODE
 Vin in_source 0 dc {vin} ac 1
@@ -40,8 +38,8 @@ Rcb cb 0 1k
 
 * COMPARATORS
 * The second comparator loads VREF as in the oscillator, its input held low
-Xdut vdd_cmp 0 en ramp vref pg out fc_comparator
-Xidle vdd_cmp 0 en cb vref pg out_idle fc_comparator
+Xdut vdd_cmp 0 en ramp vref pgc out fc_comparator
+Xidle vdd_cmp 0 en cb vref pgc out_idle fc_comparator
 
 * LATCH INPUT LOADS
 XMloadp load out vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

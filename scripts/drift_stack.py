@@ -6,6 +6,7 @@ import csv
 import os
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,7 +112,8 @@ def gather(logs, csv_path, rst_path, introduction):
         writer.writerows(rows)
     header = ["Corner", "Temp (C)", "VDD (V)", "Code", "Drift (%)", "R_eff (%)", "C_node (%)", "t_d (%)",
               "Rest (%)", "t_d (ns)"]
-    lines = ["Drift stack", "===========", "", introduction, "", ".. list-table::", "   :header-rows: 1", ""]
+    lines = ["Drift stack", "===========", "", textwrap.fill(introduction, 78), "", ".. list-table::",
+             "   :header-rows: 1", ""]
     for row in ([header] + [[row["corner"], f"{row['temp']:g}", f"{row['vdd']:g}", f"{row['code']:g}",
                                             f"{row['drift_pct']:+.2f}", *(f"{row[part]:+.2f}" for part in PARTS),
                                             f"{row['interaction_pct']:+.3f}", f"{row['t_d_ns']:.2f}"]

@@ -20,7 +20,7 @@ OSDI = ROOT / "build" / "model" / "feldspar_clock.osdi"
 CHARGE_PATH = ROOT / "benches" / "charge_path.sp"
 
 # BIAS SETTLING
-# fc_ladder and fc_iref are enabled at BIAS_ON; the bias row holds them
+# fc_ladder, fc_iref and fc_cbias are enabled at BIAS_ON; the bias rows hold them
 # settled within 5 us, so every fit starts its ramp after SETTLED.
 BIAS_ON = 0.2e-6
 SETTLED = 6e-6
@@ -82,8 +82,10 @@ ren en_drive en 1k
 xladder vdd 0 en vref fc_ladder
 xota vdd 0 vref fb vg pg fc_ota
 xiref vdd 0 en vg fb pg fc_iref
+xcbias vdd 0 en pgc fc_cbias
 cw_vref vref 0 30f
 cw_pg pg 0 40f
+cw_pgc pgc 0 30f
 cw_vg vg 0 5f
 cw_fb fb 0 5f
 """
@@ -114,7 +116,7 @@ def dac_deck():
     return f"""{bias}
 .include "{CHARGE_PATH}"
 .options reltol=1e-4
-.save i(vramp) v(vref) v(fb) v(ca) v(vg) v(pg)
+.save i(vramp) v(vref) v(fb) v(ca) v(vg) v(pg) v(pgc)
 {hold}
 """
 
@@ -128,7 +130,7 @@ def node_deck(vref, bias=None):
     lines, hold, start = bias_lines(bias)
     ramp = f"pwl(0 0 {start:g} 0 {start + NODE_RAMP:g} {vref:.6f} {start + NODE_RAMP + NODE_HOLD:g} {vref:.6f})"
     return f"""{lines}
-xcomp vdd 0 en ca vref pg seta fc_comparator
+xcomp vdd 0 en ca vref pgc seta fc_comparator
 xloadp loadout seta vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xloadn loadout seta 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xswitches vdd 0 iout ca cb pha pha_b phb phb_b fc_switches
@@ -166,7 +168,7 @@ rlatch latch_drive latch_en 1k
 xtrim vdd 0 en pg t0 t1 t2 t3 t4 t5 iout fc_trim
 xswitches vdd 0 iout ca cb pha pha_b phb phb_b fc_switches
 xcaps ca cb 0 fc_caps
-xcomp vdd 0 en cb vref pg setb fc_comparator
+xcomp vdd 0 en cb vref pgc setb fc_comparator
 rseta 0 seta 1k
 xlatch vdd 0 latch_en seta setb pha pha_b phb phb_b q run fc_latch
 cw_iout iout 0 15f
@@ -252,7 +254,7 @@ class Fitter:
                 raise FitError(f"the bias loop is off its operating point at code {code}")
             ramp = time >= DAC_RAMP_START
             fit.vref = float(vref[-1])
-            fit.bias = {node: float(session.vector(f"v({node})")[-1]) for node in ("vref", "fb", "vg", "pg")}
+            fit.bias = {node: float(session.vector(f"v({node})")[-1]) for node in ("vref", "fb", "vg", "pg", "pgc")}
             fit.currents[code] = harmonic_current(volts[ramp], current[ramp], fit.vref)
             session.command("destroy all")
         self.runner.unload()

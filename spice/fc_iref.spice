@@ -60,8 +60,11 @@ XRG32 rt33 VSS sky130_fd_pr__res_generic_po w=2 l=99.305
 * The native pass device still conducts with VG at VSS, so EN low opens its
 * drain instead. FB is then held at VSS, so the res_xhigh_po body never
 * floats; left floating, ngspice can find it an operating point of kilovolts.
-* lvt for a drop of a few mV at ss, -40 C with PG near 0.94 V.
-XMdrain PG enb pass_drain VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt for a drop of a few mV at ss, -40 C with PG near 0.94 V. With EN low
+* the lvt device alone has the whole supply across it at VSG = 0 and leaked
+* 2.5 uA at ff, 125 C, so a standard NMOS in series opens the path as well.
+XMdrain PG enb drain_mid VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdrainn drain_mid EN pass_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMfboff FB enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ENABLE

@@ -13,8 +13,11 @@ xswitches VDD VSS IOUT CA CB PHA PHA_B PHB PHB_B fc_switches
 xcaps CA CB VSS fc_caps
 
 * COMPARATORS
-xcompa VDD VSS RUN CA VREF PG SETA fc_comparator
-xcompb VDD VSS RUN CB VREF PG SETB fc_comparator
+* Their tails mirror PGC, which rises with temperature and holds the delay,
+* not PG, which follows VDD.
+xcbias VDD VSS RUN PGC fc_cbias
+xcompa VDD VSS RUN CA VREF PGC SETA fc_comparator
+xcompb VDD VSS RUN CB VREF PGC SETB fc_comparator
 
 * LOGIC
 xlatch VDD VSS EN SETA SETB PHA PHA_B PHB PHB_B Q RUN fc_latch
@@ -25,6 +28,7 @@ xoutbuf VDD VSS RUN Q CLK fc_outbuf
 * the same length so the two half periods match.
 cw_vref VREF VSS 30f
 cw_pg PG VSS 40f
+cw_pgc PGC VSS 30f
 cw_vg VG VSS 5f
 cw_fb FB VSS 5f
 cw_iout IOUT VSS 15f
