@@ -31,7 +31,7 @@ XMcompb vdd_fixture vref vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=8
 * FALSE OPERATING POINT
 * Timing resistor held at its EN-low value for the operating point only
 * (doc/failures.rst, false operating points of the timing resistor)
-.ic v(fb)=0 v(xiref.xrx0.t1)=0 v(xiref.xrx0.t2)=0 v(xiref.rt1)=0
+.ic v(fb)=0 v(xiref.rsplit)=0 v(xiref.rx1)=0
 
 .control
 set num_threads=1

@@ -56,7 +56,7 @@ Hsense isense 0 Vhold 1
 
 * TIMING RESISTOR PROBE
 * ngspice runs the res_xhigh_po body as a behavioural source, which makes no
-* noise (1.5 nV/rtHz for its 32 kohm against 23 nV/rtHz from 4kT/R).
+* noise (1.5 nV/rtHz for a 32 kohm piece against 23 nV/rtHz from 4kT/R).
 * measure.jitter_total adds the body's 4kT/R through the reach of this probe,
 * the noise input: a current across the whole timing resistor is the Norton
 * form of a noise voltage anywhere in the chain. No current at DC.
@@ -87,7 +87,7 @@ XMidlen load_idle out_idle 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 set num_threads=1
 set sparse
 set filetype=binary
-save all @r.xiref.xrg0.rsky130_fd_pr__res_generic_po[i]
+save all @r.xiref.xrg0.rsky130_fd_pr__res_generic_po[i] @r.xiref.xrpg0.rsky130_fd_pr__res_generic_po[i]
 
 * TRIP POINT
 * Bisection on operating points. A DC sweep here takes gmin steps at every
@@ -130,10 +130,21 @@ if abs(v(fb) - v(vref)) > 0.01
   quit 1
 end
 let chain_current = @r.xiref.xrg0.rsky130_fd_pr__res_generic_po[i]
+let xhigh_current = chain_current - @r.xiref.xrpg0.rsky130_fd_pr__res_generic_po[i]
 let iout_a = abs(v(isense))
 let vref_volts = v(vref_cmp)
 let timing_r_ohm = v(fb) / chain_current
-let xhigh_body_ohm = (v(xiref.xrx0.t1) - v(xiref.xrx0.t2)) / chain_current
+
+* XHIGH BODIES
+* The parallel branch's two bodies, as a series resistance: a noise voltage in
+* that branch reaches the chain scaled by its share of the current. A branch
+* of more segments than the two named here fails the head check.
+let xhigh_drop = v(xiref.xrpx0.t1) - v(xiref.xrpx0.t2) + v(xiref.xrpx1.t1) - v(xiref.xrpx1.t2)
+if v(xiref.rsplit) - xhigh_drop > 0.02 * v(xiref.rsplit)
+  echo "Error: the res_xhigh_po bodies carry only $&xhigh_drop V of the branch's drop"
+  quit 1
+end
+let xhigh_body_ohm = xhigh_drop * xhigh_current / chain_current^2
 let ramp_s = v(charge_time)
 let period_s = v(period_time)
 write charge_noise_op.raw iout_a vref_volts timing_r_ohm xhigh_body_ohm ramp_s period_s

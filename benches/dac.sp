@@ -26,7 +26,7 @@ xiref vdd 0 en vg fb pg fc_iref
 * FALSE OPERATING POINT
 * Timing resistor held at its EN-low value for the operating point only
 * (doc/failures.rst, false operating points of the timing resistor)
-.ic v(fb)=0 v(xiref.xrx0.t1)=0 v(xiref.xrx0.t2)=0 v(xiref.rt1)=0
+.ic v(fb)=0 v(xiref.rsplit)=0 v(xiref.rx1)=0
 
 .control
 set num_threads=1

@@ -77,8 +77,8 @@ cload_split clk_split 0 200f
 .save v(clk) i(vdd) v(xdut.vref) i(vsplit)
 + i(v.xsplit.vladder) i(v.xsplit.vota) i(v.xsplit.viref) i(v.xsplit.vtrim) i(v.xsplit.vswitches)
 + i(v.xsplit.vcbias) i(v.xsplit.vcompa) i(v.xsplit.vcompb) i(v.xsplit.vlatch) i(v.xsplit.voutbuf)
-.ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.xrx0.t1)=0 v(xdut.xiref.xrx0.t2)=0 v(xdut.xiref.rt1)=0
-.ic v(xsplit.run)=0 v(xsplit.q)=0 v(xsplit.fb)=0 v(xsplit.xiref.xrx0.t1)=0 v(xsplit.xiref.xrx0.t2)=0 v(xsplit.xiref.rt1)=0
+.ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.rsplit)=0 v(xdut.xiref.rx1)=0
+.ic v(xsplit.run)=0 v(xsplit.q)=0 v(xsplit.fb)=0 v(xsplit.xiref.rsplit)=0 v(xsplit.xiref.rx1)=0
 
 .control
 set num_threads=1

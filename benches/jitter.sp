@@ -53,12 +53,17 @@ set sparse
 save vdd_cmp ramp vref xdut.v2 charge_time period_time
 
 * TRIP POINT
-dc Vin 0.4 0.8 0.0005
+* Sweeps of 5 mV, 50 uV and 1 uV steps, each around the answer of the one before
+dc Vin 0.4 0.8 0.005
 let half = v(vdd_cmp)[0] / 2
 set half = $&half
 meas dc trip_coarse when v(xdut.v2)=$half fall=1
-let start = trip_coarse - 0.001
-let stop = trip_coarse + 0.001
+let start = trip_coarse - 0.005
+let stop = trip_coarse + 0.005
+dc Vin $&start $&stop 5e-5
+meas dc trip_middle when v(xdut.v2)=$half fall=1
+let start = trip_middle - 1e-4
+let stop = trip_middle + 1e-4
 dc Vin $&start $&stop 1e-6
 meas dc trip when v(xdut.v2)=$half fall=1
 set trip = $&trip

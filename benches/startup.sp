@@ -25,7 +25,7 @@ cload clk 0 200f
 * FALSE OPERATING POINT
 * RUN, Q and the timing resistor held at their EN-low values for the operating
 * point only (doc/failures.rst, false operating points of the timing resistor)
-.ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.xrx0.t1)=0 v(xdut.xiref.xrx0.t2)=0 v(xdut.xiref.rt1)=0
+.ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.rsplit)=0 v(xdut.xiref.rx1)=0
 .tran 1n 14u 0 2n
 
 .control

@@ -457,3 +457,127 @@ tt and fast_hot finished.
   the bound.
 - Fix: the bound is 25 us for each code of the transient, the same time
   that each code already had to settle.
+
+Resumed transients read the frequency 0.12% high
+------------------------------------------------
+
+The first cut of the settled-bias start kept the old stop-and-resume loop, in
+which Python stops ngspice every 0.5 us to look at CLK. At tt, 27 C and code
+27 it read 0.99609 MHz, where a straight 14 us run of the same circuit gives a
+mean of 0.99462 MHz over twelve periods.
+
+- Cause: every resumption restarts the time-step control, and with the largest
+  step at 2 ns the period then locked onto a repeating step pattern that read
+  0.99602 MHz for four periods running. The old start from EN rising hid the
+  same error at 0.02 to 0.07%.
+- Fix: a run from the settled bias now lasts a fixed length, set from the
+  frequency that the fits predict, and is never resumed. It reads 0.99463 MHz
+  for the same point, in 19 s of CPU against 43 s.
+
+The delay fit's latch flipped at the comparator's enable
+--------------------------------------------------------
+
+With the bias started from a guided operating point, the model bench at
+fast_hot and 1.62 V failed with "the ramp never crossed VREF".
+
+- Cause: the delay fit enabled comparator B together with the latch. While its
+  second stage comes up, the comparator's output is high for a few ns, and
+  from the guided start that pulse set the latch, so CA charged instead of CB.
+  From EN rising the same pulse came before the latch was released.
+- Fix: the comparator in the delay fit takes the bias enable, as it does in the
+  running oscillator, where it is never switched between ramps. t_d at tt
+  moved from 15.48 to 15.75 ns, and both starts then gave the same crossing to
+  5 ns.
+
+Comparator bias: slow start-up and process spread
+-------------------------------------------------
+
+The comparators' tails now mirror fc_cbias, a beta multiplier in strong
+inversion whose current goes as 1/(mobility R^2), instead of PG, which follows
+VDD. Three attempts failed on the way (comparator_delay bench, extracted
+comparator, and the cell's own start-up bench):
+
+- A weak-inversion core gives only 1.48 times the current from -40 to 125 C,
+  which left 6 ns of delay spread. A PMOS core gave 1.27 to 1.38 times.
+- With K = 4 made of repeated w=1 units the current spread -18/+30% between ss
+  and ff, about twice what holds the delay. K = 8 set by width, around a
+  narrow w=0.42 diode, lets that diode's threshold offset the spread: -3.5/+11%.
+- A 26-unit output diode with an lvt detector let the injector go before the
+  loop had settled on about 20 pF of tail gates, and the current crept up for
+  8.9 us at fast_hot. A 52-unit diode and a long standard detector (w=0.42,
+  l=6) settle in 3.6 to 3.9 us.
+- An extra lvt device at the resistor top, meant to add current when hot, sat
+  inside the positive-feedback loop and ran away to 97 uA at 125 C.
+
+The delay on the standard ramp now runs from 14.4 to 17.4 ns over -40, 27 and
+125 C, 1.62 and 1.98 V and the three corners, against 11.9 to 23.0 ns before.
+It still rises about 1.5 ns from 27 to 125 C, because the current that would
+hold it must rise 2.2 times over the range and every reference tried flattens
+when hot.
+
+The resistor network's series chain ended in the air
+----------------------------------------------------
+
+The first netlist typed out for the corrected timing resistor ran its series
+res_generic_po chain to ``rt15`` and hung the parallel pair from ``rsplit``, so
+no current flowed through the pair.
+
+- Cause: the script renamed the chain's last node to the split node after it
+  had typed the series lines.
+- Fix: the split node is named before the series lines are typed, and the
+  script's test now checks that every inner node joins exactly two segments and
+  the split node three. The runs made with the broken netlist were stopped and
+  none of their figures is used.
+
+Idle current through the reference's drain switch
+-------------------------------------------------
+
+With EN low the whole circuit drew 8.44 uA at fast_hot. The idle bench, which
+now prints each block's share, put 2.47 uA of it in fc_iref.
+
+- Cause: XMdrain, an lvt PMOS gated by ENB, had the whole supply across it at
+  VSG = 0, because the native pass device still conducts into FB, which is
+  held at VSS.
+- Fix: a standard NMOS gated by EN in series with it. fc_iref then draws 9 nA
+  at fast_hot. The rest of the idle current is leakage of off devices at
+  VGS = 0, most of it in the CLK driver and the latch (datasheet).
+
+Comparator sizing model against the bench
+-----------------------------------------
+
+The sizing script read a flicker corner of 10.08 kHz and held itself to 13 kHz
+"on its own scale", 1.6 times the comparator_noise bench.
+
+- Cause: its deck lost the pair's bias between plots, so an ``alter`` failed
+  silently and KF was fitted at the wrong VSG. It simulated one unfingered
+  device with its source at 1.2 V (the cell's is 1.258 V, in 4 um fingers, and
+  the kit's models are binned by width), took the noise as 1/f (it falls as
+  f^-0.88 for the lvt PMOS and f^-1.20 for the lvt NMOS), scaled the load's KF
+  from l=6 to l=2, assumed a thermal excess factor of 1 (the kit gives 1.14 and
+  2.20) and left out the clamp branch. Its tests used ``pytest.approx`` with the
+  default absolute tolerance, under which any density passed.
+- Fix: every device is fitted at its own bias and size from kit runs, the clamp
+  is counted, and the tests set ``abs=0``. The script reads 6.14 kHz at tt
+  against the bench's 5.45 kHz (extracted) and 5.96 kHz (schematic), and holds
+  itself to 10 kHz.
+
+ngspice's noise total read 4% high
+----------------------------------
+
+At 20 points a decade ngspice's ``inoise_total`` for the comparator read
+134.4 uV, against 129.4 uV at 200 points a decade. The integral of the written
+spectrum is 128.8 uV at both.
+
+- Cause: ngspice integrates each source between points with its own
+  interpolation.
+- Fix: the total-jitter bench integrates the written spectrum on a fine
+  power-law grid. The jitter bench keeps ngspice's total, which errs high.
+
+A DC sweep for the trip point cost 245 s a corner
+-------------------------------------------------
+
+With the charge path in the same deck, every point of the trip-point DC sweep
+of the total-jitter bench took gmin steps, about 0.35 s of CPU a point.
+
+- Fix: a bisection on 22 operating points finds the same trip point in about
+  11 s.

@@ -16,7 +16,7 @@ POINTS_PER_DECADE = 100_000
 # beyond its diode and resistor (a correcting current, say) lands in iref_other.
 GROUPS = (
     ("ota", ("xota.",)),
-    ("timing_resistor", ("xiref.xrg", "xiref.xrx")),
+    ("timing_resistor", ("xiref.xrg", "xiref.xrx", "xiref.xrp")),
     ("pg_diode", ("xiref.xmdiode",)),
     ("iref_other", ("xiref.",)),
     ("trim_units", ("xtrim.xmu",)),
@@ -214,7 +214,7 @@ def measure(noise_vectors, op, comparator, temperature):
         raise MeasureError(f"timing resistor noise {resistor_ratio:.3g} of 4kT/R")
     xhigh_simulated = np.zeros(len(frequency))
     for (_, path), density in devices.items():
-        if path.startswith("xiref.xrx"):
+        if path.startswith(("xiref.xrx", "xiref.xrpx")):
             xhigh_simulated += density**2
     total = total + powers["xhigh_body"]
 

@@ -94,7 +94,7 @@ EN_RISING = "pwl(0 0 %g 0 %g {vdd})" % (BIAS_ON, BIAS_ON + 10e-9)
 TRIM_PINS = "\n".join(f"vt{bit} t{bit}_drive 0 0\nrt{bit} t{bit}_drive t{bit} 1k" for bit in range(6))
 
 # the timing resistor held at its EN-low value for the operating point only
-BIAS_IC = ".ic v(fb)=0 v(xiref.xrx0.t1)=0 v(xiref.xrx0.t2)=0 v(xiref.rt1)=0"
+BIAS_IC = ".ic v(fb)=0 v(xiref.rsplit)=0 v(xiref.rx1)=0"
 
 
 def bias_lines(bias=None):

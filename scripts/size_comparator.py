@@ -19,7 +19,7 @@ VREF = VDD / 3  # the trip point, where the noise is read
 
 # Tail, clamp replica and second stage are all PG units. The bias may later
 # come from a cell of its own, so every current below is a count of this unit.
-UNIT_CURRENT = 0.6 / 113.6e3 / 104  # VREF/R over the 104-unit PG diode, tt and 1.8 V
+UNIT_CURRENT = 56.8e-9  # fc_cbias per lvt w=1 l=8 unit, tt and 1.8 V (cbias bench: 5.80 uA into 102 units)
 TAIL_UNITS = 100
 REPLICA_UNITS = 2
 SECOND_STAGE_UNITS = 32

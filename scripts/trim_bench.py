@@ -196,8 +196,7 @@ class Runner:
         if bias is None:
             enable = f"pwl(0 0 {ENABLE_TIME:g} 0 {ENABLE_TIME + 1e-9:g} {{vdd}})"
             # RUN, Q and the timing resistor held low for the EN-low operating point only
-            hold = (".ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.xrx0.t1)=0 v(xdut.xiref.xrx0.t2)=0 "
-                    "v(xdut.xiref.rt1)=0")
+            hold = ".ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.rsplit)=0 v(xdut.xiref.rx1)=0"
         else:
             enable = "{vdd}"
             hold = (f".nodeset {' '.join(f'v(xdut.{node})={volts:.5f}' for node, volts in bias.items())}\n"
