@@ -76,6 +76,8 @@ drift-stack: layout model
 	-signoff sim sweeps/drift_stack.toml stack --corner tt,slow_cold,fast_hot --samples 0 -j $(SWEEP_CORES) --out build/drift_stack
 	python3 scripts/drift_stack.py gather doc/drift_stack.csv doc/drift_stack.rst build/drift_stack/spec/stack/*/command.log \
 		--introduction "The drift of the model's equation at each drift point, split into the parts that move it, from make drift-stack (sweeps/drift_stack.toml) at commit $(COMMIT), with the comparator, switches and capacitors extracted. Each part moves one parameter of the block fits from its value at 27 C and 1.8 V and holds the rest. R_eff is VREF over I(code), the timing resistor over the mirror ratio, so VREF's own change cancels. Rest is what the sum of the parts leaves of the drift."
+	python3 scripts/doc_plots.py stack "Series resistor, comparators on PG=doc/drift_stack_before.csv" \
+		"Comparators on fc_cbias=doc/drift_stack_cbias.csv" "Corrected resistor=doc/drift_stack.csv"
 
 sweep: model
 	-signoff sim sweeps/model_sweep.toml sweep --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/model_sweep

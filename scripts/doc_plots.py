@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the model sweep table, and from a signoff run's spec/values.csv and noise spectrum."""
+"""Datasheet plots from the model sweep table, the drift stack tables, and a signoff run's spec/values.csv and noise spectrum."""
 
 import argparse
 import csv
@@ -72,6 +72,44 @@ def plot_drift(values, output):
     plt.close(figure)
 
 
+def stack_points(path):
+    """{(corner, vdd): [(temp, drift_pct)]} from a drift stack table."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"no drift stack table {path}")
+    points = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not {"corner", "temp", "vdd", "drift_pct"} <= set(reader.fieldnames or ()):
+            raise PlotError(f"{path} lacks the corner, temp, vdd and drift_pct columns")
+        for entry in reader:
+            key = (entry["corner"], float(entry["vdd"]))
+            points.setdefault(key, []).append((float(entry["temp"]), float(entry["drift_pct"])))
+    if not points:
+        raise PlotError(f"{path} holds no points")
+    return {key: sorted(value) for key, value in points.items()}
+
+
+def plot_stacks(stacks, output):
+    """Side by side, the drift of the model's equation in each stage of the correction."""
+    figure, panels = plt.subplots(1, len(stacks), figsize=(SIZE[0] * 1.6, SIZE[1]), sharey=True)
+    for axes, (title, points) in zip(panels, stacks):
+        for (corner, vdd), curve in sorted(points.items()):
+            temps, drifts = zip(*curve)
+            axes.plot(temps, drifts, "o-" if vdd < 1.8 else "s--", color=COLOURS.get(corner, "k"),
+                      label=f"{corner}, {vdd:g} V")
+        axes.axhspan(-1.5, 1.5, color="0.92", zorder=0)
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel("temperature (C)")
+        axes.grid(True, alpha=0.3)
+    panels[0].set_ylabel("change from 27 C, 1.8 V (%)")
+    panels[-1].legend(fontsize=6, ncol=2)
+    figure.suptitle("Drift of the model's equation from its block fits", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
 def read_sweep(path):
     path = Path(path)
     if not path.is_file():
@@ -132,11 +170,21 @@ def main(argv=None):
     run = plots.add_parser("signoff", help="drift and comparator noise, from a signoff run")
     run.add_argument("--values", required=True, help="spec/values.csv of the run")
     run.add_argument("--noise", required=True, help="comparator_noise.txt of the comparator_noise bench at tt")
+    stack = plots.add_parser("stack", help="drift before and after the correction, from drift stack tables")
+    stack.add_argument("stacks", nargs="+", metavar="TITLE=CSV")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     try:
         if arguments.plots == "codes":
             plot_codes(read_sweep(arguments.sweep), out / "frequency_code.png")
+        elif arguments.plots == "stack":
+            stacks = []
+            for item in arguments.stacks:
+                title, separator, path = item.partition("=")
+                if not separator:
+                    raise PlotError(f"{item!r} is not TITLE=CSV")
+                stacks.append((title, stack_points(path)))
+            plot_stacks(stacks, out / "drift_stack.png")
         else:
             plot_drift(read_values(arguments.values), out / "drift.png")
             plot_noise(arguments.noise, out / "comparator_noise.png")

@@ -33,3 +33,20 @@ def test_drift_points_refuse_a_table_without_drift():
 def test_read_values_refuses_a_missing_file(tmp_path):
     with pytest.raises(doc_plots.PlotError):
         doc_plots.read_values(tmp_path / "values.csv")
+
+
+def test_stack_points_group_by_corner_and_supply(tmp_path):
+    path = tmp_path / "stack.csv"
+    path.write_text("corner,temp,vdd,drift_pct\ntt,125,1.62,-1.2\ntt,-40,1.62,0.3\nfast_hot,125,1.98,-0.5\n")
+    points = doc_plots.stack_points(path)
+    assert points[("tt", 1.62)] == [(-40.0, 0.3), (125.0, -1.2)]
+    assert points[("fast_hot", 1.98)] == [(125.0, -0.5)]
+
+
+def test_stack_points_refuse_a_missing_column_or_file(tmp_path):
+    path = tmp_path / "stack.csv"
+    path.write_text("corner,temp,drift_pct\ntt,125,-1.2\n")
+    with pytest.raises(doc_plots.PlotError):
+        doc_plots.stack_points(path)
+    with pytest.raises(doc_plots.PlotError):
+        doc_plots.stack_points(tmp_path / "none.csv")
