@@ -52,7 +52,7 @@ SWEEP_CORES ?= 6
 COMMIT = $(shell git rev-parse --short HEAD)
 
 crossings:
-	-signoff sim sweeps/crossings.toml bias loop dac comparator_noise startup osc trim --schematic --samples 0 \
+	-signoff sim sweeps/crossings.toml bias loop cbias dac comparator_noise startup osc trim --schematic --samples 0 \
 		--corner $(CROSSINGS) -j $(SWEEP_CORES) --out build/crossings
 	python3 scripts/sweep_table.py doc/crossings.rst --spec build/crossings/spec --title "Crossings" \
 		--introduction "Each block's shortest bench at the crossings of the specification's ranges, on the schematic, from make crossings (sweeps/crossings.toml, corners $(CROSSINGS)) at commit $(COMMIT). The untrimmed frequency (function_typ) is judged at typical only, so it is expected off its window at these corners, where the trim bench finds the code."

@@ -93,6 +93,9 @@ EN_RISING = "pwl(0 0 %g 0 %g {vdd})" % (BIAS_ON, BIAS_ON + 10e-9)
 
 TRIM_PINS = "\n".join(f"vt{bit} t{bit}_drive 0 0\nrt{bit} t{bit}_drive t{bit} 1k" for bit in range(6))
 
+# Nodes whose settled voltages guide a later operating point
+GUIDED_NODES = ("vref", "fb", "vg", "pg", "pgc", "xiref.rsplit", "xiref.rx1")
+
 # the timing resistor held at its EN-low value for the operating point only
 BIAS_IC = ".ic v(fb)=0 v(xiref.rsplit)=0 v(xiref.rx1)=0"
 
@@ -102,12 +105,24 @@ def bias_lines(bias=None):
 
     Without a settled bias EN rises after the start. With the node voltages of
     an earlier fit at the same corner, temperature and supply, EN is high from
-    the start and those voltages only guide the operating point.
+    the start, those voltages guide the operating point, and the timing
+    resistor's inner nodes are held at theirs for the operating point only.
     """
     if not bias:
         return BIAS % {"enable": EN_RISING}, BIAS_IC, SETTLED
-    guide = " ".join(f"v({node})={volts:.5f}" for node, volts in bias.items())
-    return BIAS % {"enable": "{vdd}"}, f".nodeset {guide}", SETTLED_FROM_OPERATING_POINT
+    return BIAS % {"enable": "{vdd}"}, guided_lines(bias), SETTLED_FROM_OPERATING_POINT
+
+
+def guided_lines(bias, prefix=""):
+    """.nodeset of the reference nodes and .ic of the timing resistor's inner nodes, from a fit's settled voltages.
+
+    A guess alone left the res_xhigh_po pair free to fall onto its false
+    branch in the operating point: two of sixteen mismatch samples did, with
+    the split node at -962 V.
+    """
+    guided = [f"v({prefix}{node})={volts:.5f}" for node, volts in bias.items() if not node.startswith("xiref.")]
+    held = [f"v({prefix}{node})={volts:.5f}" for node, volts in bias.items() if node.startswith("xiref.")]
+    return f".nodeset {' '.join(guided)}" + (f"\n.ic {' '.join(held)}" if held else "")
 
 
 def dac_deck():
@@ -116,7 +131,7 @@ def dac_deck():
     return f"""{bias}
 .include "{CHARGE_PATH}"
 .options reltol=1e-4
-.save i(vramp) v(vref) v(fb) v(ca) v(vg) v(pg) v(pgc)
+.save i(vramp) v(vref) v(fb) v(ca) v(vg) v(pg) v(pgc) v(xiref.rsplit) v(xiref.rx1)
 {hold}
 """
 
@@ -254,7 +269,7 @@ class Fitter:
                 raise FitError(f"the bias loop is off its operating point at code {code}")
             ramp = time >= DAC_RAMP_START
             fit.vref = float(vref[-1])
-            fit.bias = {node: float(session.vector(f"v({node})")[-1]) for node in ("vref", "fb", "vg", "pg", "pgc")}
+            fit.bias = {node: float(session.vector(f"v({node})")[-1]) for node in GUIDED_NODES}
             fit.currents[code] = harmonic_current(volts[ramp], current[ramp], fit.vref)
             session.command("destroy all")
         self.runner.unload()

@@ -34,6 +34,7 @@ LONGEST_SEGMENT = 25e-6  # s for one code to settle
 GUIDED_TOLERANCE = 5e-3  # V, FB and VREF at a guided operating point
 MEASURED_CYCLES = 4  # periods after the first, in a run from the settled bias
 RUN_MARGIN = 1.1  # on the run length that the expected frequency gives
+START_ALLOWANCE = 6e-6  # s from EN rising to the first period read, past the 5 us of the bias rows
 
 # RES_XHIGH_PO CARD
 # Body and head of the kit's model card, typed in from its 2 kohm/sq poly
@@ -112,13 +113,14 @@ def settled_frequency(time, clock_volts, vdd, start):
     return None
 
 
-def settled_start_frequency(time, clock_volts, vdd):
-    """Frequency over MEASURED_CYCLES periods after the first, and the last rise, for a run from the settled bias.
+def settled_start_frequency(time, clock_volts, vdd, start=0.0):
+    """Frequency over MEASURED_CYCLES periods after the first one past start, and the last rise.
 
     None when the mean of the first half of those periods and of the second
     half differ by more than SETTLE_TOLERANCE.
     """
     rises = clock.crossings(np.asarray(time), np.asarray(clock_volts), vdd / 2, True)
+    rises = rises[rises > start]
     if len(rises) < MEASURED_CYCLES + 2:
         return None
     periods = np.diff(rises)[1:MEASURED_CYCLES + 1]
@@ -199,8 +201,7 @@ class Runner:
             hold = ".ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.rsplit)=0 v(xdut.xiref.rx1)=0"
         else:
             enable = "{vdd}"
-            hold = (f".nodeset {' '.join(f'v(xdut.{node})={volts:.5f}' for node, volts in bias.items())}\n"
-                    ".ic v(xdut.ca)=0 v(xdut.cb)=0 v(xdut.q)=0")
+            hold = model_fit.guided_lines(bias, "xdut.") + "\n.ic v(xdut.ca)=0 v(xdut.cb)=0 v(xdut.q)=0"
         body = f""".include "{ROOT / 'spice' / 'feldspar_clock.spice'}"
 .options klu
 vdd vdd 0 {{vdd}}
@@ -277,34 +278,45 @@ ilone 0 lone 1u
         return found
 
     def settled_run(self, code, temp, vdd, bias, expected):
-        """Frequency at one code from the settled bias, or None where the guided start or the periods did not hold.
+        """Frequency at one code from a fixed-length run, or None where the guided start or the periods did not hold.
 
-        The run lasts MEASURED_CYCLES periods after the first at the expected
-        frequency, with a margin, and is never stopped and resumed, because
-        each resumption moves the time steps and the period with them.
+        With the settled bias the run starts from a guided operating point and
+        lasts MEASURED_CYCLES periods after the first, at the expected
+        frequency with a margin. Without it EN rises at ENABLE_TIME and the
+        periods are read after START_ALLOWANCE. The run is never stopped and
+        resumed, because each resumption moves the time steps and the period
+        with them.
         """
-        stop = RUN_MARGIN * (MEASURED_CYCLES + 1.5) / expected
+        start = 0.0 if bias else ENABLE_TIME + START_ALLOWANCE
+        stop = start + RUN_MARGIN * (MEASURED_CYCLES + 1.5) / expected
         body, lone = self._whole_circuit(vdd, code, stop, bias)
         session = self.load_deck("run", body, temp, vdd)
         session.command("run")
-        held = guided_start_held(session.vector("v(xdut.fb)")[0], session.vector("v(xdut.vref)")[0], bias)
-        result = settled_start_frequency(session.vector("time"), session.vector("clk"), vdd) if held else None
+        held = not bias or guided_start_held(session.vector("v(xdut.fb)")[0], session.vector("v(xdut.vref)")[0], bias)
+        result = settled_start_frequency(session.vector("time"), session.vector("clk"), vdd, start) if held else None
         if result is None:
             session.unload()
-            print(f"# code {code} at {temp:g} C, {vdd:g} V: the guided start {'held' if held else 'missed VREF'}, "
-                  f"the periods {'did not agree' if held else 'were not read'}; starting from EN rising instead", flush=True)
+            print(f"# code {code} at {temp:g} C, {vdd:g} V, {'guided start' if bias else 'start from EN rising'}: "
+                  f"{'the periods did not agree' if held else 'FB or VREF missed the fit'}", flush=True)
             return None
         self._report(code, temp, vdd, True, *result)
         self._lone(session, lone, temp, True)
         return result[0]
 
     def frequency(self, code, temp, vdd, correct=True, bias=None, expected=None):
-        """Frequency at one code: from the settled bias where the fits gave one, else from EN rising."""
-        if bias and expected and correct:
-            found = self.settled_run(code, temp, vdd, bias, expected)
+        """Frequency at one code in a fixed-length run, from the settled bias where the fits gave one.
+
+        A run whose guided start fails is repeated from EN rising. Without an
+        expected frequency, or without the card's coefficient, the transient
+        from EN rising stops once the clock has settled.
+        """
+        if not (correct and expected):
+            return self.transient([code], temp, vdd, correct)[0][1]
+        for guide in ([bias] if bias else []) + [None]:
+            found = self.settled_run(code, temp, vdd, guide, expected)
             if found is not None:
                 return found
-        return self.transient([code], temp, vdd, correct)[0][1]
+        raise BenchError(f"code {code} at {temp:g} C, {vdd:g} V did not settle within its run")
 
     @staticmethod
     def _report(code, temp, vdd, correct, frequency, last_rise):

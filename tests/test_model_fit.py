@@ -158,3 +158,11 @@ def test_half_period_equation():
     fit.delays[5] = 20e-9
     assert fit.half_period(5) == pytest.approx(520e-9)
     assert fit.frequency(5) == pytest.approx(1 / 1040e-9)
+
+
+def test_guided_lines_guide_the_reference_and_hold_the_resistor():
+    lines = model_fit.guided_lines({"vref": 0.6, "fb": 0.599, "xiref.rsplit": 0.41, "xiref.rx1": 0.2}, "xdut.")
+    nodeset, held = lines.splitlines()
+    assert nodeset == ".nodeset v(xdut.vref)=0.60000 v(xdut.fb)=0.59900"
+    assert held == ".ic v(xdut.xiref.rsplit)=0.41000 v(xdut.xiref.rx1)=0.20000"
+    assert model_fit.guided_lines({"vref": 0.6}) == ".nodeset v(vref)=0.60000"

@@ -219,3 +219,11 @@ def test_guided_start_held_judges_both_nodes():
     assert not trim_bench.guided_start_held(0.0, 0.6, bias)
     assert not trim_bench.guided_start_held(0.6, 0.0, bias)
     assert not trim_bench.guided_start_held(0.7, 0.7, bias)
+
+
+def test_settled_start_frequency_reads_only_after_start():
+    periods = [2.0e-6] * 3 + [1.0e-6] * 6
+    time, volts = _clock(periods)
+    frequency, _ = trim_bench.settled_start_frequency(time, volts, 1.8, start=5.0e-6)
+    assert frequency == pytest.approx(1e6, rel=2e-3)
+    assert trim_bench.settled_start_frequency(time, volts, 1.8, start=2.0e-6) is None
