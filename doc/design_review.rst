@@ -207,3 +207,83 @@ capacitor cancels over a half period; the comparator kickback on VREF mostly
 cancels against the gate-charge release on the timing node; the bias loop's
 phase margin is 71.6 to 81.0 degrees in the loop bench (run at commit
 236e416).
+
+Beyond the specification
+------------------------
+
+A fourth reading, of the plan for the corrected charging current, every block
+drawn and the macro, added the cases marked R4. A fifth reading, by a
+reviewer with no part in the work, broke the built comparator bias, the
+corrected timing resistor and the settled-bias start of the trim, drift and
+model transients, and added the cases marked R5; its runs are signoff sim
+runs at commit 57782e0 and the cases of R4 that this stage builds are kept
+with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R4-1
+     - Once fc_iref is extracted, nothing may reach into it by an instance
+       name, and the ``.ic`` holds of the timing resistor name instances.
+     - blocks (next stage)
+     - fc_iref is still a schematic. The holds now name the resistor's nets
+       ``rsplit`` and ``rx1``, which the drawn cell must label.
+     - open until fc_iref is drawn, the next stage of the plan
+   * - R4-5
+     - A drift point cost about 100 s of CPU, 5,000 s for the 50 locked
+       points, before any further extraction.
+     - blocks the CI target
+     - The transients start from the settled bias of the block fits, last a
+       fixed six periods and run with KLU; the delay and node fits start from
+       the same guided operating point.
+     - README (simulation time); a drift point now takes about 55 s
+   * - R5-1
+     - fc_cbias settles to 1% in 5.26 us at ff, 125 C, 1.62 V and 5.20 us at
+       ss, 125 C, 1.62 V, over the 5 us of its own row, which runs at the
+       three corners only.
+     - blocks (crossing)
+     - Listed. The core creeps from about 60% of its current once the
+       injector lets go, on about 18 pF of tail gates; the oscillator's first
+       edge at ff, 1.62 V still comes at 2.15 us.
+     - ``signoff/pending`` (``comparator_bias_crossings``)
+   * - R5-2
+     - The guided operating point put the res_xhigh_po pair on its false
+       branch in 2 of 16 mismatch runs (split node at -962 V); the FB check
+       caught both and fell back to a start from EN rising.
+     - costs margin
+     - The guided start now holds the resistor's inner nodes at the fit's
+       values for the operating point, and only guides the others. The same
+       eight samples then needed no fallback.
+     - drift_mismatch at tt, 125 C, 1.62 V (run at commit d05be59)
+   * - R5-3
+     - The fallback, a transient stopped and resumed every 0.5 us, read
+       0.16% low at ff, 125 C, 1.62 V against a 19-period mean.
+     - costs margin
+     - The fallback from EN rising is now a fixed-length run too, read after
+       6 us, and is never resumed.
+     - ``tests/test_trim_bench.py`` (start offset); drift rows
+   * - R5-4
+     - PGC gives the comparator tails 8.4 uA at ff, 125 C, 1.62 V against
+       5.3 uA from PG, so the input pair at rest sits deeper in triode and its
+       gate charge adds to C_node: the C_node part of the drift there grew
+       from -0.25% to -0.72%, and it differs by process.
+     - costs margin
+     - Accepted. The resistor network is sized from the stack that holds this
+       term, and the corrected drift there is -1.17% against the ±1.5% row.
+     - doc/drift_stack.rst; row ``drift_corrected``
+
+Cases that were worked and hold: fc_cbias has no zero-current operating point
+while its pull-up is on, and its injector carries 6.9 pA once settled; its
+mirror and the comparator tails on PGC keep Vsd well above Vdsat at ss,
+-40 C and ff, 125 C on 1.62 V; its current rises 2% from 1.62 to 1.98 V; over
+8 mismatch samples its core current spreads 2.82 to 2.95 uA, a constant that
+the trim removes; a current circulating in the parallel res_xhigh_po pair
+needs about 640 V on each body and cannot leave FB at VREF, so the FB check
+sees it; from the guided start PGC stays within 0.1 mV, and four periods read
+within 0.007% of a 19-period mean.

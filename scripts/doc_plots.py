@@ -55,12 +55,17 @@ def drift_points(values, row="drift"):
     return {key: sorted(set(value)) for key, value in points.items()}
 
 
-def plot_drift(values, output):
-    figure, axes = plt.subplots(figsize=SIZE)
-    for (corner, vdd), points in sorted(drift_points(values).items()):
-        temps, drifts = zip(*points)
+def drift_curves(axes, points):
+    """One line a corner and supply, temperature on x."""
+    for (corner, vdd), curve in sorted(points.items()):
+        temps, drifts = zip(*curve)
         axes.plot(temps, drifts, "o-" if vdd < 1.8 else "s--", color=COLOURS.get(corner, "k"),
                   label=f"{corner}, {vdd:g} V")
+
+
+def plot_drift(values, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    drift_curves(axes, drift_points(values))
     axes.axhspan(-4, 4, color="0.92", zorder=0)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("change from 27 C, 1.8 V (%)")
@@ -94,10 +99,7 @@ def plot_stacks(stacks, output):
     """Side by side, the drift of the model's equation in each stage of the correction."""
     figure, panels = plt.subplots(1, len(stacks), figsize=(SIZE[0] * 1.6, SIZE[1]), sharey=True)
     for axes, (title, points) in zip(panels, stacks):
-        for (corner, vdd), curve in sorted(points.items()):
-            temps, drifts = zip(*curve)
-            axes.plot(temps, drifts, "o-" if vdd < 1.8 else "s--", color=COLOURS.get(corner, "k"),
-                      label=f"{corner}, {vdd:g} V")
+        drift_curves(axes, points)
         axes.axhspan(-1.5, 1.5, color="0.92", zorder=0)
         axes.set_title(title, fontsize=9)
         axes.set_xlabel("temperature (C)")
