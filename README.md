@@ -3,13 +3,21 @@
 feldspar-clock is a 1 MHz RC relaxation oscillator for SKY130. It clocks the
 readout of a sensor chip, so the part runs without a host clock. Two MIM
 capacitors are charged in turn by a trimmed copy of I = VREF/R, where VREF is a
-third of the supply and R is a series pair of poly resistors whose temperature
-slope is nulled at 50 C. Each ramp is compared with the same VREF by its own
-long-channel PMOS-input comparator, which keeps flicker noise and offset drift
-off the threshold crossing. Because the charging current and the threshold both
-follow VREF, the supply cancels:
+third of the supply and R is a poly resistor network. Each ramp is compared
+with the same VREF by its own long-channel PMOS-input comparator, which keeps
+flicker noise and offset drift off the threshold crossing. Because the
+charging current and the threshold both follow VREF, the supply cancels:
 
     t_half = R * C_node / k + t_d,    k = (72 + TRIM) / 104
+
+The design now goes past its specification in two ways. The comparators take
+their tail current from their own bias cell, whose current rises with
+temperature and hardly follows VDD, so the comparator's delay moves by 3.0 ns
+over temperature, supply and corners instead of 11.2 ns. The timing resistor is res_generic_po in
+series with a parallel pair of res_xhigh_po and res_generic_po, sized so that
+R cancels what the rest of the loop does over temperature. After one trim at
+27 C and 1.8 V the frequency then holds within ±1.5% over supply, temperature,
+corners and mismatch, against the ±4% of the specification.
 
 Every block is transistors on the kit's devices, simulated in ngspice with
 junction areas. The two comparators, the switches and the capacitors are drawn
@@ -20,19 +28,19 @@ them.
 ```
  VDD ─┬────────────┬───────────────┬─────────────────────────────────┐
       │            │               │                                 │
-  ┌───┴─────┐ VREF ┌┴───────┐ VG ┌─┴───────┐  PG (bias line to every tail and the trim mirror)
+  ┌───┴─────┐ VREF ┌┴───────┐ VG ┌─┴───────┐  PG (bias line to the OTA and the trim mirror)
 RUN┤fc_ladder├──┬─►┤ fc_ota ├───►┤ fc_iref ├──────┬──────────────────────────────┐
   └─────────┘  │   └───▲────┘    └───┬─────┘      │                              │
                │       └── FB ───────┘       ┌────┴────┐ TRIM[5:0]               │
                │                             │ fc_trim │◄──────────              │
-               │                             └────┬────┘                         │
-               │                                  │ IOUT                         │
-               │                          ┌───────┴──────┐◄── PHA, PHB           │
-               │                          │ fc_switches  │    and complements    │
-               │                          └──┬────────┬──┘                       │
-               │                          CA │        │ CB   ┌─────────┐         │
-               │                             ├────────┼──────┤ fc_caps │         │
-               │   ┌────────────────┐        │        │      └─────────┘         │
+               │   ┌──────────┐ PGC          └────┬────┘                         │
+               │   │ fc_cbias ├──────┐            │ IOUT                         │
+               │   └──────────┘      │    ┌───────┴──────┐◄── PHA, PHB           │
+               │                     │    │ fc_switches  │    and complements    │
+               │                     │    └──┬────────┬──┘                       │
+               │                     │    CA │        │ CB   ┌─────────┐         │
+               │                     │       ├────────┼──────┤ fc_caps │         │
+               │   ┌────────────────┐▼       │        │      └─────────┘         │
                ├──►┤ fc_comparator A├◄───────┘        │                          │
                │   └───────┬────────┘                 │                          │
                │   ┌───────┴────────┐                 │                          │
@@ -44,70 +52,76 @@ RUN┤fc_ladder├──┬─►┤ fc_ota ├───►┤ fc_iref ├──
 
 ## Results
 
-Every figure below comes from `signoff run signoff/feldspar_clock.toml` at
-commit fb80f62, which ended SIGNOFF PASS; the drawn cells' own rows come from
-the clean-clone run of `.ci/run` at commit c90a688, since when the cells have
-not changed. The datasheet, `doc/datasheet.md`, has every row with its source. The
+Every figure below comes from the clean-clone run of `.ci/run` at commit
+9cd93de, with an empty HOME, where all four configurations ended SIGNOFF
+PASS. The datasheet, `doc/datasheet.md`, has every row with its source. The
 comparator, the switches and the capacitors are simulated from their extracted
 layouts (capacitance only) in every bench; the ladder, OTA, current reference,
-trim mirror, latch and output buffer are schematics, so signoff labels every
-whole-circuit figure "on the schematic". The range runs over the three corners
-(tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V, -40 C with high R and C,
-fast_hot at ff, 1.98 V, 125 C with low R and C) and over each row's
-temperatures, supplies and mismatch samples.
+comparator bias, trim mirror, latch and output buffer are schematics, so
+signoff labels every whole-circuit figure "on the schematic". The range runs
+over the three corners (tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V, -40 C
+with high R and C, fast_hot at ff, 1.98 V, 125 C with low R and C) and over
+each row's temperatures, supplies and mismatch samples.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| function_typ, code 100000 | 0.9 to 1.1 MHz | 1.043 MHz | tt |
+| function_typ, code 100000 | 0.9 to 1.1 MHz | 1.033 MHz | tt |
 | function_corners | at least 5 cycles | 6 to 9 | slow_cold |
-| trim_accuracy | ±1% | -0.40 to +0.40% (model codes 3, 27, 58) | tt |
-| drift | ±4% | -2.53 to +0.51% | fast_hot, 125 C, 1.62 V |
-| drift_mismatch, 8 samples | ±4% | -2.02 to -0.21% | tt, 125 C, 1.62 V |
-| jitter (estimate) | at most 0.05% | 0.014 to 0.017% | fast_hot |
-| duty | 45 to 55% | 49.99 to 50.05% | fast_hot |
-| duty_mismatch, 8 samples (project row) | 45 to 55% | 49.57 to 50.30% | tt |
-| supply_current | at most 60 uA | 28.0 uA | tt |
-| startup | at most 10 us | 0.94 to 3.66 us | slow_cold |
-| loop_stability | at least 45 deg | 72.0 to 81.5 deg | fast_hot |
+| trim_accuracy | ±1% | -0.28 to +0.47% (model codes 4, 28, 59) | tt |
+| drift | ±4% | -1.16 to +0.89% | fast_hot, 125 C, 1.62 V |
+| drift_mismatch, 8 samples | ±4% | -0.76 to +0.55% | tt, -40 C, 1.62 V |
+| jitter (estimate) | at most 0.05% | 0.0145 to 0.0146% | tt |
+| duty | 45 to 55% | 49.98 to 50.04% | fast_hot |
+| duty_mismatch, 8 samples (project row) | 45 to 55% | 49.86 to 50.19% | tt |
+| supply_current | at most 60 uA | 34.7 uA | tt |
+| startup | at most 10 us | 2.24 to 3.42 us | slow_cold |
+| loop_stability | at least 45 deg | 71.8 to 81.1 deg | fast_hot |
 | bias_startup | at most 5 us | 2.97 to 3.84 us | slow_cold |
 | trim_span | at least 1.857 | 1.875 | all |
-| trim_step | at most 1% | 0.968% | slow_cold |
-| trim_monotonic | at least 0% | 0.965% | slow_cold |
-| trim_monotonic_mismatch, 8 samples | at least 0% | 0.42 to 0.91% at tt, 0.23 to 0.93% at slow_cold and fast_hot | slow_cold |
-| flicker_corner | at most 10 kHz | 4.2 to 6.8 kHz | slow_cold |
-| model_agreement | ±1% | -0.32 to +0.46% | slow_cold, 1.62 V |
+| trim_step | at most 1% | 0.982% | tt |
+| trim_monotonic | at least 0% | 0.952% | tt |
+| trim_monotonic_mismatch, 8 samples | at least 0% | 0.44 to 0.87% at tt, 0.26 to 0.89% at slow_cold and fast_hot | slow_cold |
+| flicker_corner | at most 10 kHz | 5.9 to 6.4 kHz | slow_cold |
+| model_agreement | ±1% | +0.15 to +0.57% | fast_hot, 1.62 V |
 | logic_bench, logic_reset | 0 | 0 and 0 | |
 | flow_setup_slow, flow_setup_fast | at least 0 | 8.91 and 9.60 ns | slow |
 | flow_hold_slow, flow_hold_fast | at least 0 | 0.427 and 0.107 ns | fast |
 | flow_route | 0 | 0 | |
-| drift_stretch (stretch) | ±1.5% | -2.53%, missed | fast_hot, 125 C, 1.62 V |
-| jitter_stretch (stretch) | at most 0.02% | 0.017%, met | fast_hot |
+| drift_stretch (stretch) | ±1.5% | -1.16 to +0.89%, met | fast_hot, 125 C, 1.62 V |
+| jitter_stretch (stretch) | at most 0.02% | 0.0146%, met | tt |
 
-The project's own rows keep the design review's cases:
+The project's own rows keep the design review's cases and the work past the
+specification:
 
 | Row | Limit | Result |
 |---|---|---|
+| drift_corrected | ±1.5% | -1.16 to +0.89% |
+| drift_corrected_mismatch, 8 samples | ±1.5% | -0.76 to +0.55% |
+| total_jitter, every source (estimate) | at most 0.05% | 0.0297 to 0.0309% |
+| loop_delay_window, t_d of the model's fit | 13.5 to 16.5 ns | 14.20 to 16.08 ns |
+| loop_delay_spread (stretch), the same in a 2 ns window | 14.1 to 16.1 ns | met, 0.02 ns to spare |
+| comparator_bias_startup | at most 5 us | 3.63 to 3.89 us |
 | ota_tail_headroom, also at 1.62 V | at least 150 mV | 331 mV and up |
 | ota_output_headroom, also at 1.62 V | at least 150 mV | 304 mV and up |
-| bias_fb_error, also at 1.62 V | ±3 mV | at most 0.006 mV |
-| ota_gain | at least 60 dB | 88.4 to 93.2 dB |
-| trim_ramp_change | at most 2.5% | 0.11 to 0.55% |
-| trim_code_margin (model's code) | 2 to 61 | 3 to 58 |
-| idle_current, EN low | at most 1000 nA | 14.9 nA at tt (8.44 uA at fast_hot, stretch row) |
-| latch_resolve | at most 50 ns | 0.43 to 0.87 ns |
-| no_runt | at least 0.9 | 0.999 and up |
+| bias_fb_error, also at 1.62 V | ±3 mV | at most 0.005 mV |
+| ota_gain | at least 60 dB | 87.5 to 93.1 dB |
+| trim_ramp_change | at most 2.5% | 0.11 to 0.56% |
+| trim_code_margin (model's code) | 2 to 61 | 4 to 59 |
+| idle_current, EN low | at most 1000 nA | 6.7 nA at tt (6.0 uA at fast_hot, stretch row) |
+| latch_resolve | at most 50 ns | 0.43 to 0.89 ns |
+| no_runt | at least 0.9 | 0.997 and up |
 | clock_stops_low | 1 | 1 |
 
 The jitter and flicker-corner rows, which the specification labels as
-schematic figures, are simulated here with the extracted comparator too.
-In the same run the comparator_noise bench reads a delay of 14.3 to 20.6 ns
-and 103 to 152 uVrms of noise over the three corners. The planted faults are
+schematic figures, are simulated here with the extracted comparator too. In
+the same run the comparator_noise bench reads a delay of 15.4 to 16.9 ns and
+107 to 128 uVrms of noise over the three corners. The planted faults are
 caught: `trim_group_count` by the trim_step row, `timing_resistor_short` by
-trim_code_margin (the model predicts code 0 at fast_hot), `ref_sync_reset_low`
-by the logic bench and `caps_long_route` by the caps ratio row. Over mismatch the largest single trim step reaches 1.37% at tt
-and 1.50% at slow_cold (dac bench samples in the same run). No row judges it,
-because the locked trim_step row is nominal. Open items, with their reasons, are
-listed in `signoff/pending`.
+trim_code_margin (the model predicts code 0 at fast_hot),
+`ref_sync_reset_low` by the logic bench and `caps_long_route` by the caps
+ratio row. Outside CI, `make mismatch-corners` (commit 9bb8483, schematic)
+puts the drift over 8 mismatch samples at slow_cold and fast_hot at -1.24 to
++0.50%. Open items, with their reasons, are listed in `signoff/pending`.
 
 ## Blocks
 
@@ -115,11 +129,12 @@ listed in `signoff/pending`.
 |---|---|---|
 | fc_ladder | six res_high_po units, VREF = VDD/3, off when RUN is low | schematic |
 | fc_ota | two-stage Miller OTA, lvt PMOS pair, 12-unit tail and second stage from PG | schematic |
-| fc_iref | native NMOS pass device, res_xhigh_po and res_generic_po in series (113.6 kohm at 27 C), 104-unit PG diode, start-up injector | schematic |
+| fc_iref | native NMOS pass device, timing resistor of 15 res_generic_po segments in series with 2 res_xhigh_po segments in parallel with 52 res_generic_po segments (114.8 kohm at 27 C), 104-unit PG diode, start-up injector | schematic |
 | fc_trim | 72 fixed and 63 binary-weighted PG units (w=1, l=8), selected by TRIM | schematic |
+| fc_cbias | beta multiplier in strong inversion (standard NMOS, K = 8 by width, 106 kohm of res_high_po), 52-unit lvt PGC diode for the comparator tails, start-up injector | schematic |
 | fc_switches | NMOS steering and discharge switches for CA and CB | drawn, 2.5 x 6.5 um |
 | fc_caps | two MIM banks of eight 15.66 um units, 4.00 pF each | drawn, 108.4 x 114.4 um |
-| fc_comparator | lvt PMOS pair (w=16, l=2), degenerated lvt NMOS mirror, replica-biased clamp on the first-stage output, common-source second stage | drawn, 91.2 x 56.0 um |
+| fc_comparator | lvt PMOS pair (w=16, l=2), degenerated lvt NMOS mirror, replica-biased clamp on the first-stage output, common-source second stage, tails on PGC | drawn, 91.2 x 56.0 um |
 | fc_latch | NAND SR latch with the RUN latch and non-overlapping phases | schematic |
 | fc_outbuf | CLK driver into 200 fF | schematic |
 
@@ -163,17 +178,18 @@ few wires are drawn in the script.
 
 | Cell | Row of its own | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| fc_comparator | delay on the standard ramp (comparator_delay) | at most 22 ns | 16.3 ns | 14.4 ns | 20.7 ns |
+| fc_comparator | delay on the standard ramp (comparator_delay) | at most 22 ns | 15.6 ns | 15.4 ns | 17.0 ns |
 | fc_caps | C(CA)/C(CB) (caps_ratio) | 0.998 to 1.002 | 0.99975 | 0.99978 | 0.99972 |
 | fc_switches | discharge from VREF + 50 mV to 1 mV (switches_discharge) | at most 100 ns | 12.8 ns | 14.7 ns | 12.1 ns |
 
 These figures come from `signoff run` on each cell's configuration (extracted,
-capacitance only) in the clean-clone run at commit c90a688, where each cell
-also passes DRC (KLayout deck and Magic) and LVS. In the same run the caps
-bench prints each bank's wiring capacitance, 56.4 fF on CA and 57.4 fF on CB
-at every corner. The comparator's row is set so that a comparator 30% slower fails at
-fast_hot. The 20 ns loop-delay budget at tt is shared with the latch, driver
-and switch.
+capacitance only) in the clean-clone run at commit 9cd93de, where each cell
+also passes DRC (KLayout deck and Magic) and LVS. The comparator's delay bench
+biases it from fc_cbias, as the oscillator does; on PG it read 16.3, 14.4 and
+20.7 ns (clean-clone run at commit c90a688). In the same run the caps bench
+prints each bank's wiring capacitance, 56.4 fF on CA and 57.4 fF on CB at
+every corner. The comparator's row was set so that a comparator 30% slower
+than on PG fails at fast_hot.
 
 `make plots` draws the pictures below from the GDS.
 
@@ -193,13 +209,14 @@ from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make osc` | the oscillator at typical, code 100000 |
+| `make osc` | draws the cells, then runs the oscillator at typical, code 100000, one transient |
 | `make layout` | draws the three cells into `build/gds` |
 | `make model` | compiles the phase-integrator model into `build/model` |
 | `make test` | the measurement tests, the layout, the model, then `signoff run` on each configuration in `signoff/` |
 | `make netlists` | types out the trim mirror from `scripts/gen_trim.py` |
 | `make crossings` | each block's shortest bench at the crossing corners, into `doc/crossings.rst` |
 | `make mismatch-corners` | 8 fixed-seed samples of the drift and dac benches at slow_cold and fast_hot, into `doc/mismatch_drift.rst` and `doc/mismatch_dac.rst` |
+| `make drift-stack` | the model's block fits at every drift point, each drift split into its parts, into `doc/drift_stack.rst`, `doc/drift_stack.csv` and `doc/drift_stack.png` |
 | `make drift-uncorrected` | the drift without the restored resistor coefficient, into `doc/drift_uncorrected.rst` |
 | `make sweep` | the model's 64 codes at each corner against transistors, into `doc/model_sweep.rst`, `doc/model_sweep.csv` and `doc/frequency_code.png` |
 | `make plots` | the layout pictures in `doc/` |
@@ -220,8 +237,8 @@ The locked limits are copied from the specification into
 `signoff/feldspar_clock.toml` adds the benches, the rows that keep the design
 review's cases, the layouts of the drawn cells and three planted faults: a
 trim group one unit too large (`trim_group_count`, caught by trim_step), three
-timing-resistor segments dropped (`timing_resistor_short`, caught by
-trim_code_margin through the model's predicted code) and the REF synchroniser
+of the timing resistor's series segments dropped (`timing_resistor_short`,
+caught by trim_code_margin through the model's predicted code) and the REF synchroniser
 reset to 0 (`ref_sync_reset_low`, caught by the logic bench). Each
 drawn cell has a configuration of kind analog (`signoff/fc_comparator.toml`,
 `signoff/fc_caps.toml`, `signoff/fc_switches.toml`) with DRC, LVS and its own
@@ -240,7 +257,9 @@ array), which its ratio row catches.
 | dac | fc_iref, fc_trim and fc_switches, each code brought up from EN low, CA ramped to VREF + 50 mV, 64 codes | span_ratio, max_step_pct, min_step_pct, code63_ramp_change_pct |
 | comparator_noise | one comparator at its trip point, .noise | flicker_corner_khz, noise_uvrms, delay_ns |
 | jitter | comparator and fc_ladder at the crossing, .noise 10 Hz to 10 MHz | period_jitter_pct (an estimate) |
-| idle | whole circuit with EN held low for 250 us | idle_na, clk_max_v |
+| cbias | fc_cbias with both comparators on PGC, EN step | settle_us, icell_ua, icomp_ua |
+| charge_noise | fc_ladder, fc_ota, fc_iref and fc_trim into IOUT held at VREF/2, and the jitter bench's comparator, .noise 10 Hz to 10 MHz | total_jitter_pct and each source's share, wander_ppm (estimates) |
+| idle | whole circuit with EN held low for 250 us, and a copy of the top cell with one supply source a block | idle_na, clk_max_v, idle_BLOCK_na |
 | trim | command bench: the model's code at 27 C and 1.8 V, then transistors at it and its two neighbours | code, best_error_pct |
 | drift | command bench: the model's code, then transistors at 27 C and 1.8 V and at the row's temperature and supply | drift_pct |
 | model | command bench: block fits, the compiled model and the transistors at code 32, at the corner's temperature and the row's supply | vref_v, current_ua, c_node_pf, t_d_ns, model_freq_mhz, transistor_freq_mhz, error_pct |
@@ -268,12 +287,22 @@ The trim and drift benches take I(code) at codes 16 and 48, place the
 estimate on that line with the delay fitted at a first guess, fit the
 estimate's code and its neighbours, and let the compiled model pick the code
 nearest 1 MHz. The trim bench then runs the transistors at that code and its
-two neighbours in one transient, and the drift bench runs the code at 27 C and
-1.8 V and at the row's temperature and supply. Each code runs until the mean
-period of three cycles is within 0.2% of the three before, and the code then
-changes through the trim pins' 1 kohm source resistance. The largest time step
-stays at 2 ns: an earlier run put 1, 2, 4 and 8 ns at 1.0026, 1.0036, 1.0072
-and 1.0091 MHz (doc/failures.rst, ringing and step size).
+two neighbours, and the drift bench runs the code at 27 C and 1.8 V and at the
+row's temperature and supply.
+
+Each whole-circuit run of these benches starts from the settled bias. The dac
+fit at the same temperature and supply gives the voltages of VREF, FB, VG, PG
+and PGC, which guide the operating point, and of the timing resistor's inner
+nodes, which are held for the operating point only. EN is high from the
+start, CA, CB and Q start at 0, and the run lasts 4 periods after the first at
+the frequency the fits predict, plus 10%. The frequency is the mean of those
+4 periods, and the run fails over to a start from EN rising, read after 6 us,
+when FB misses VREF by 5 mV or the two halves of the 4 periods differ by 0.2%.
+The runs are never stopped and resumed, because each resumption restarts the
+time-step control and moved the period by up to 0.16% (doc/failures.rst). The
+largest time step stays at 2 ns: an earlier run put 1, 2, 4 and 8 ns at
+1.0026, 1.0036, 1.0072 and 1.0091 MHz (doc/failures.rst, ringing and step
+size). The node and delay fits start from the same guided operating point.
 
 The test-mode logic `rtl/fc_freq_check.sv` counts CLK cycles over one period
 of the tester's REF and raises PASS inside LIMIT_LO and LIMIT_HI (ports in the
@@ -285,10 +314,15 @@ saturating, and limits changed mid-window. The flow script
 `scripts/flow_bench.py` runs the stock OpenROAD-flow-scripts on sky130hd from
 `flow/fc_freq_check/` with CORNERS = slow fast and a 5% derate.
 
-The jitter figure is an estimate. ngspice has no periodic noise analysis, so the
-rms noise at the comparator input, ladder included, is divided by the ramp
-slope, with two independent crossings in each period. The timing resistor's
-noise reaches the period through the charging current and is left out.
+The jitter figures are estimates. ngspice has no periodic noise analysis, so
+the jitter row divides the rms noise at the comparator input, ladder included,
+by the ramp slope, with two independent crossings in each period. The
+charge_noise bench adds the charging current's own noise: the charge error
+that its spectrum leaves over both ramps of a period, counted as correlated
+because one mirror feeds both, over the current. The res_xhigh_po body makes
+no noise in ngspice, so its 4kT/R is added through the reach of a probe across
+the whole timing resistor, and the bench fails if any other resistor of the
+charge path is silent or if the rest of the resistor reads off its 4kT/R.
 
 ngspice runs the res_xhigh_po body as a behavioural resistor without the
 card's temperature coefficient. The drift bench restores it: it sets the sheet
@@ -300,41 +334,141 @@ from the kit's parameter files that the corner's header includes, so any
 process corner of the kit runs. `make drift-uncorrected` gives the drift
 without the correction, for comparison.
 
+## Drift stack
+
+The model's equation splits each drift point into its parts. The block fits
+give R_eff = VREF / I(code), the timing resistor over the mirror ratio, with
+C_node and t_d, at 27 C and 1.8 V and at the point, and each part is the
+frequency change with that one parameter moved and the others held. VREF
+cancels inside R_eff. `make drift-stack` runs the fits at -40, 27 and 125 C
+and 1.62 and 1.98 V at each corner, with no whole-circuit transient, and
+writes `doc/drift_stack.rst`; the two earlier stages are kept as
+`doc/drift_stack_before.rst` and `doc/drift_stack_cbias.rst`. All figures are
+in % of frequency.
+
+| Corner | Temp (C) | VDD (V) | Before: drift | R_eff | C_node | t_d | After: drift | R_eff | C_node | t_d |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.62 | -1.16 | -1.34 | -0.05 | +0.24 | -0.11 | -0.00 | -0.05 | -0.05 |
+| tt | -40 | 1.98 | -0.13 | -0.94 | +0.01 | +0.81 | +0.26 | +0.41 | +0.01 | -0.15 |
+| tt | 125 | 1.62 | -1.93 | -0.55 | -0.08 | -1.32 | -0.40 | +0.35 | -0.33 | -0.42 |
+| tt | 125 | 1.98 | -0.91 | -0.34 | +0.01 | -0.58 | +0.32 | +0.56 | -0.08 | -0.16 |
+| slow_cold | -40 | 1.62 | -1.68 | -1.63 | -0.06 | +0.01 | -0.57 | -0.33 | -0.06 | -0.19 |
+| slow_cold | -40 | 1.98 | -0.39 | -1.17 | +0.00 | +0.79 | +0.34 | +0.14 | +0.00 | +0.20 |
+| slow_cold | 125 | 1.62 | -1.69 | -0.25 | -0.02 | -1.43 | +0.38 | +0.97 | -0.16 | -0.43 |
+| slow_cold | 125 | 1.98 | -0.64 | -0.01 | +0.04 | -0.68 | +1.08 | +1.20 | -0.00 | -0.12 |
+| fast_hot | -40 | 1.62 | -0.76 | -0.94 | -0.04 | +0.22 | +0.09 | +0.21 | -0.03 | -0.09 |
+| fast_hot | -40 | 1.98 | -0.26 | -0.59 | +0.04 | +0.29 | +0.48 | +0.57 | +0.04 | -0.12 |
+| fast_hot | 125 | 1.62 | -2.47 | -0.85 | -0.25 | -1.41 | -0.98 | +0.05 | -0.72 | -0.32 |
+| fast_hot | 125 | 1.98 | -1.54 | -0.70 | -0.08 | -0.77 | -0.31 | +0.21 | -0.28 | -0.25 |
+
+"Before" is the series resistor with the comparators on PG (commit 69dcc72),
+"after" the corrected resistor with the comparators on fc_cbias (commit
+57782e0). The 27 C points, which move with the supply only, are in the
+tables. The stack told each step what to correct:
+
+- The t_d part was the largest when hot, -1.3 to -1.4% at 125 C and 1.62 V,
+  and followed the supply by up to 1%. With the comparators on fc_cbias it is
+  -0.12 to -0.43% at 125 C and within ±0.2% elsewhere.
+- The R_eff part then carried the resistor's curvature, about -1% at -40 C
+  and -0.5% at 125 C. `scripts/size_timing_resistor.py --stack` sizes the
+  network so that R moves by what centres every corner's remaining parts,
+  -0.38% at -40 C and -0.24% at 125 C at the typical sheet resistance, and
+  types out its segment lines.
+- What is left is the spread between corners, because the res_xhigh_po
+  coefficient follows its sheet resistance (the network moves R by -0.83% at
+  125 C at the high-resistance corner and +0.21% at the low one), and the
+  C_node part at fast_hot, 125 C and 1.62 V, where the input pair's gate
+  charge grows with the larger tail current (-0.72%).
+
+The stack is the equation's own drift. The transistors agree within 0.2%
+(drift rows, below).
+
+## Noise and wander
+
+The charge_noise bench counts every source of period jitter at each corner
+(estimates from .noise, clean-clone CI run at commit 9cd93de):
+
+| Source | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Comparator and ladder (the jitter row's method) | 0.0140% | 0.0140% | 0.0140% |
+| OTA | 0.0194% | 0.0176% | 0.0216% |
+| PG diode | 0.0115% | 0.0128% | 0.0107% |
+| Trim units | 0.0121% | 0.0133% | 0.0116% |
+| Ladder, through the current | 0.0041% | 0.0040% | 0.0044% |
+| Timing resistor, simulated | 0.0040% | 0.0042% | 0.0040% |
+| res_xhigh_po bodies, added from 4kT/R | 0.0024% | 0.0025% | 0.0024% |
+| Rest of fc_iref | 0.0006% | 0.0006% | 0.0008% |
+| Charging current, all | 0.0264% | 0.0263% | 0.0275% |
+| Total | 0.0299% | 0.0297% | 0.0309% |
+
+The charging current is the larger share. Within it the OTA's NMOS load
+mirror gives most, then the PG diode and the trim units, which sit in weak
+inversion, where the relative noise of a unit current is set by the current
+and no area reduces it. The total is held at 0.05% by the project row
+total_jitter; the 0.02% aim is missed and listed in `signoff/pending`.
+
+The readout is sensitive to slow wander of the frequency. The same bench
+integrates the relative current noise and the threshold noise over VREF from
+10 Hz to 10 kHz. The design budget for it is 100 ppm rms; the bench reads
+69 ppm at tt, 70 ppm at slow_cold and 69 ppm at fast_hot, of which the
+charging current gives 67 to 69 ppm. It is printed as
+`charge_noise.wander_ppm` and no row gates it.
+
 ## Simulation time
 
-`signoff run signoff/feldspar_clock.toml` alone, in the tree at commit
-fb80f62, took 1710 s of wall time and 12,332 s of user CPU on this machine's 8
-cores, measured with `command time`. The drift rows are most of it: 50 drift
-points, each with its own model fit (about 30 s of CPU, timed at tt while the fits
-were written) and two transients.
-The clean-clone run of the whole `.ci/run` at commit 0766f63, with an empty
-HOME, ended SIGNOFF PASS on all four configurations and took 1644 s of wall
-time and 11,656 s of user CPU (79 s of system), against the 15,000 s aim.
-A second clean-clone run at commit 899bbd2, which removed unused constants
-and helpers from the trim and plot scripts, gave the same verdicts in 1721 s
-of wall time and 12,176 s of user CPU (78 s of system).
-The last clean-clone run, at commit 6bc5ec0 after the review that shared the
-dac bench's charge path with the model's current fit, ended SIGNOFF PASS on
-all four configurations in 1690 s of wall time and 12,006 s of user CPU (80 s
-of system).
+The clean-clone run of the whole `.ci/run` at commit 9cd93de, with an empty
+HOME, on this machine's 8 cores, took 1278 s of wall time and 8,858 s of user
+CPU (79 s of system), measured with `command time`. That is under the
+10,000 s that keeps a 2-core machine inside CI's 120 minutes, and 858 s over
+the 8,000 s aim. The previous clean-clone run, at commit 6bc5ec0, took
+12,006 s. signoff's spec check of feldspar_clock took 1074 s of that wall
+time and its faults 179 s; the three drawn cells' configurations take about
+a minute together.
 
-One 14 us osc transient, one ngspice thread, four such runs sharing the 8
-cores after the clean-clone run at commit c90a688, took 39 to 40 s of CPU on the schematic and 69 to 72 s
-with the comparator, switches and capacitors extracted (tt and slow_cold).
-The extracted comparator holds each of its 134 unit devices as its own
-instance, where the schematic has one instance with a multiplier. The
-extracted figure is over the 40 s that the design review set for an extracted
-transient, so the item stays open in `signoff/pending`, while the whole run
-stays inside its 20,000 s budget.
+Each bench's share, from the first and last file times of each of its run
+folders in the same run (wall time of single-threaded runs that shared the 8
+cores, so an estimate of their CPU):
+
+| Bench | Runs | Seconds | Per run |
+|---|---|---|---|
+| drift | 50 | 3,604 | 72 |
+| dac | 27 | 2,448 | 91 |
+| osc | 11 | 956 | 87 |
+| startup | 3 | 335 | 112 |
+| model | 9 | 298 | 33 |
+| trim | 3 | 290 | 97 |
+| comparator_noise and jitter | 6 | 228 | 38 |
+| flow | 1 | 83 | 83 |
+| charge_noise | 3 | 68 | 23 |
+| idle, cbias, bias, loop, logic | 16 | 48 | 3 |
+
+A drift point now costs about 55 s of CPU on an idle core, against 114 s
+before (tt, 125 C, 1.62 V, signoff sim at commits 6eafd43 and 95b626c): about
+18 s of block fits and two whole-circuit runs of six periods from the settled
+bias, about 18 s each. One 14 us osc transient from EN rising takes about 72 s
+with the comparator, switches and capacitors extracted, so the transient
+budget that the design review set at 40 s is still missed (`signoff/pending`).
+
+The per-point budget is set at 100 s of CPU, 5,000 s for the 50 drift points,
+so that the drift rows stay under half of the 10,000 s with room for the next
+step. Extracting the first three cells took one transient from 40 to 70 s;
+if extracting every block doubles the transient part again, a drift point
+reaches about 90 s. The dac bench is the next cut: each of its 64 codes starts
+from EN low, and its 27 runs take 2,448 s.
 
 ## Documents
 
 - `doc/datasheet.md`: ports, operating conditions and every row with its
   worst value and source.
+- `doc/drift_stack.rst`, `doc/drift_stack_cbias.rst` and
+  `doc/drift_stack_before.rst`, with their `.csv` tables and
+  `doc/drift_stack.png`: the drift split into its parts before, during and
+  after the correction.
 - `doc/model_sweep.rst` and `doc/model_sweep.csv`: the model's 64-code sweep
-  at each corner against the transistors.
-- `doc/design_review.rst`: the faults found in the plan, their fixes and the
-  runs that cover them.
+  at each corner against the transistors (commit of the sweep given there).
+- `doc/design_review.rst`: the faults found in the plan and in the built work,
+  their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`, `doc/mismatch_drift.rst`, `doc/mismatch_dac.rst` and
-  `doc/drift_uncorrected.rst`: the sweeps outside CI, misses included.
+  `doc/drift_uncorrected.rst`: the sweeps outside CI, misses included, each
+  with the commit it ran at.

@@ -3,16 +3,19 @@
 feldspar-clock is a 1 MHz RC relaxation oscillator for SKY130 that clocks a
 sensor readout without a host clock. Two MIM timing capacitors are charged in
 turn by a trimmed copy of I = VREF/R, where VREF is a third of the supply and R
-is a series pair of poly resistors whose temperature slope is nulled at 50 C.
-Each ramp is compared with VREF by its own long-channel PMOS-input comparator,
-which keeps flicker noise and offset drift off the threshold crossing. Each half
-period is
+is a network of poly resistors sized to cancel the rest of the loop's
+temperature dependence. Each ramp is compared with VREF by its own
+long-channel PMOS-input comparator, biased from a cell whose current rises
+with temperature and hardly follows VDD, which keeps flicker noise and offset
+drift off the threshold crossing and the loop delay steady. Each half period
+is
 
     t_half = C_node * VREF / I(code) + t_d
 
 so the supply cancels, and a 6-bit code sets the charging current from 0.70 to
 1.30 of nominal in steps under 1%. After one trim at 27 C and 1.8 V the
-frequency holds within ±4% from 1.62 to 1.98 V and from -40 to 125 C.
+frequency holds within ±1.5% from 1.62 to 1.98 V and from -40 to 125 C, at
+every corner and over mismatch (the specification asks ±4%).
 
 A separate test-mode block, fc_freq_check, counts CLK cycles over one period of
 a tester's reference clock and raises PASS when the count lies inside limits
@@ -64,10 +67,8 @@ Below 318 Hz a 1.3 MHz clock fills the 12-bit count, which then saturates at
 
 ## Characteristics
 
-Every figure below comes from `signoff run signoff/feldspar_clock.toml` at
-commit fb80f62, which ended SIGNOFF PASS, except the three drawn-cell rows at
-the end, which come from each cell's own configuration in the clean-clone CI
-run at commit c90a688 (the cells have not changed since). The worst value is
+Every figure below comes from the clean-clone run of `.ci/run` at commit
+9cd93de, where every configuration ended SIGNOFF PASS. The worst value is
 taken over the three corners (tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V,
 -40 C with high R and C, fast_hot at ff, 1.98 V, 125 C with low R and C) and
 over each row's temperatures, supplies and mismatch samples. "Extracted core"
@@ -76,27 +77,31 @@ extracted layouts and the other blocks from their schematics.
 
 | Row | Limit | Worst | Range | Worst at | Source |
 |---|---|---|---|---|---|
-| Untrimmed frequency, code 100000 (function_typ) | 0.9 to 1.1 MHz | 1.043 MHz | | tt | extracted core |
+| Untrimmed frequency, code 100000 (function_typ) | 0.9 to 1.1 MHz | 1.033 MHz | | tt | extracted core |
 | Valid CLK cycles in 14 us (function_corners) | at least 5 | 6 | 6 to 9 | slow_cold | extracted core |
-| Trim accuracy, best of the model's code and its neighbours (trim_accuracy) | ±1% | +0.40% | -0.40 to +0.40% | tt | model code, extracted core |
-| Trim code predicted by the model (trim_code_margin) | 2 to 61 | 3 | 3, 27 and 58 | fast_hot | model |
-| Drift after trim (drift) | ±4% | -2.53% | -2.53 to +0.51% | fast_hot, 125 C, 1.62 V | extracted core |
-| Drift after trim, 8 mismatch samples (drift_mismatch) | ±4% | -2.02% | -2.02 to -0.21% | tt, 125 C, 1.62 V, sample 2 | extracted core |
-| Drift, stretch (drift_stretch) | ±1.5% | -2.53% | | fast_hot, 125 C, 1.62 V | missed, gates nothing |
-| Period jitter, estimate (jitter) | at most 0.05% | 0.0171% | 0.0140 to 0.0171% | fast_hot | .noise, extracted comparator |
-| Period jitter, stretch (jitter_stretch) | at most 0.02% | 0.0171% | | fast_hot | met |
-| Duty cycle (duty) | 45 to 55% | 50.05% | 49.99 to 50.05% | fast_hot | extracted core |
-| Duty cycle, 8 mismatch samples (duty_mismatch) | 45 to 55% | 49.57% | 49.57 to 50.30% | tt, sample 8 | extracted core |
-| Supply current, enabled (supply_current) | at most 60 uA | 28.0 uA | | tt | extracted core |
-| First valid edge after EN (startup) | at most 10 us | 3.66 us | 0.94 to 3.66 us | slow_cold | extracted core |
-| Model against transistors (model_agreement) | ±1% | +0.46% | -0.32 to +0.46% | slow_cold, 1.62 V | model against extracted core |
-| Reference loop phase margin (loop_stability) | at least 45 deg | 72.0 deg | 72.0 to 81.5 deg | fast_hot | schematic |
+| Trim accuracy, best of the model's code and its neighbours (trim_accuracy) | ±1% | +0.47% | -0.28 to +0.47% | tt | model code, extracted core |
+| Trim code predicted by the model (trim_code_margin) | 2 to 61 | 59 | 4, 28 and 59 | slow_cold | model |
+| Drift after trim (drift) | ±4% | -1.16% | -1.16 to +0.89% | fast_hot, 125 C, 1.62 V | extracted core |
+| Drift after trim, 8 mismatch samples (drift_mismatch) | ±4% | -0.76% | -0.76 to +0.55% | tt, -40 C, 1.62 V, sample 3 | extracted core |
+| Drift, corrected design (drift_corrected, drift_corrected_mismatch) | ±1.5% | -1.16% | as the two rows above | fast_hot, 125 C, 1.62 V | extracted core |
+| Drift, stretch (drift_stretch) | ±1.5% | -1.16% | | fast_hot, 125 C, 1.62 V | met |
+| Period jitter, estimate (jitter) | at most 0.05% | 0.0146% | 0.0145 to 0.0146% | tt | .noise, extracted comparator |
+| Period jitter, stretch (jitter_stretch) | at most 0.02% | 0.0146% | | tt | met |
+| Period jitter of every source, estimate (total_jitter) | at most 0.05% | 0.0309% | 0.0297 to 0.0309% | fast_hot | .noise, extracted comparator |
+| Duty cycle (duty) | 45 to 55% | 50.04% | 49.98 to 50.04% | fast_hot | extracted core |
+| Duty cycle, 8 mismatch samples (duty_mismatch) | 45 to 55% | 50.19% | 49.86 to 50.19% | tt, sample 3 | extracted core |
+| Supply current, enabled (supply_current) | at most 60 uA | 34.7 uA | | tt | extracted core |
+| First valid edge after EN (startup) | at most 10 us | 3.42 us | 2.24 to 3.42 us | slow_cold | extracted core |
+| Model against transistors (model_agreement) | ±1% | +0.57% | +0.15 to +0.57% | fast_hot, 1.62 V | model against extracted core |
+| Loop delay of the model's fit (loop_delay_window) | 13.5 to 16.5 ns | 16.08 ns | 14.20 to 16.08 ns | fast_hot, 1.98 V | block fit, extracted comparator |
+| Reference loop phase margin (loop_stability) | at least 45 deg | 71.8 deg | 71.8 to 81.1 deg | fast_hot | schematic |
 | Reference start-up (bias_startup) | at most 5 us | 3.84 us | 2.97 to 3.84 us | slow_cold | schematic |
+| Comparator bias start-up (comparator_bias_startup) | at most 5 us | 3.89 us | 3.63 to 3.89 us | fast_hot | schematic bias, extracted comparators |
 | Trim span, code 63 over code 0 (trim_span) | at least 1.857 | 1.875 | | every corner | switches and caps extracted |
-| Largest trim step (trim_step) | at most 1% | 0.968% | 0.966 to 0.968% | slow_cold | switches and caps extracted |
-| Smallest trim step (trim_monotonic) | at least 0 | 0.965% | | slow_cold | switches and caps extracted |
-| Smallest trim step, 8 mismatch samples (trim_monotonic_mismatch) | at least 0 | 0.42% | 0.42 to 0.91% | tt, sample 6 | switches and caps extracted |
-| Comparator flicker corner (flicker_corner) | at most 10 kHz | 6.8 kHz | 4.2 to 6.8 kHz | slow_cold | .noise, extracted comparator |
+| Largest trim step (trim_step) | at most 1% | 0.982% | 0.966 to 0.982% | tt | switches and caps extracted |
+| Smallest trim step (trim_monotonic) | at least 0 | 0.952% | 0.952 to 0.966% | tt | switches and caps extracted |
+| Smallest trim step, 8 mismatch samples (trim_monotonic_mismatch) | at least 0 | 0.44% | 0.44 to 0.87% | tt, sample 1 | switches and caps extracted |
+| Comparator flicker corner (flicker_corner) | at most 10 kHz | 6.4 kHz | 5.9 to 6.4 kHz | slow_cold | .noise, extracted comparator |
 | Test-mode logic bench failures (logic_bench) | 0 | 0 | | | RTL, Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL, Icarus |
 | Setup slack, slow corner, 5% derate (flow_setup_slow) | at least 0 | 8.91 ns | | ss, 100 C, 1.60 V | routed sky130hd |
@@ -104,7 +109,7 @@ extracted layouts and the other blocks from their schematics.
 | Setup slack, fast corner (flow_setup_fast) | at least 0 | 9.60 ns | | ff, -40 C, 1.95 V | routed sky130hd |
 | Hold slack, fast corner (flow_hold_fast) | at least 0 | 0.107 ns | | ff, -40 C, 1.95 V | routed sky130hd |
 | Detailed-route violations (flow_route) | 0 | 0 | | | routed sky130hd |
-| Comparator delay on the standard ramp (fc_comparator) | at most 22 ns | 20.7 ns | 14.4 to 20.7 ns | fast_hot | extracted |
+| Comparator delay on the standard ramp (fc_comparator) | at most 22 ns | 17.0 ns | 15.4 to 17.0 ns | fast_hot | extracted, biased from fc_cbias |
 | Capacitor bank ratio CA/CB (fc_caps) | 0.998 to 1.002 | 0.99972 | 0.99972 to 0.99978 | fast_hot | extracted |
 | Switch discharge to 1 mV (fc_switches) | at most 100 ns | 14.7 ns | 12.1 to 14.7 ns | slow_cold | extracted |
 
@@ -113,79 +118,111 @@ the trim code:
 
 | Corner | Predicted code | Estimate | C_node | t_d | Best code on transistors |
 |---|---|---|---|---|---|
-| tt | 27 | 27.24 | 4.120 pF | 15.5 ns | 28 (+0.40%) |
-| slow_cold | 58 | 58.16 | 4.634 pF | 16.1 ns | 58 (-0.30%) |
-| fast_hot | 3 | 3.17 | 3.637 pF | 15.3 ns | 3 (-0.40%) |
+| tt | 28 | 28.16 | 4.120 pF | 14.6 ns | 29 (+0.47%) |
+| slow_cold | 59 | 59.18 | 4.634 pF | 14.4 ns | 60 (+0.36%) |
+| fast_hot | 4 | 3.94 | 3.637 pF | 14.7 ns | 4 (-0.28%) |
 
-The model's full 64-code sweep and its agreement with the transistors at ten
-codes a corner are in doc/model_sweep.rst and doc/model_sweep.csv
-(`make sweep`).
+The model's full 64-code sweep and its agreement with the transistors are in
+doc/model_sweep.rst and doc/model_sweep.csv (`make sweep`, run at an earlier
+commit with the series timing resistor and the comparators on PG; it was not
+run again for this design).
+
+## Drift and its correction
+
+The timing resistor is a network, sized by `scripts/size_timing_resistor.py`
+from the drift stack of the model's block fits so that R cancels what the
+rest of the loop does over temperature: 114.8 kohm at 27 C, 0.38% lower at
+-40 C and 0.24% lower at 125 C at the typical sheet resistance. The
+comparators' tail current comes from fc_cbias, whose current rises about 1.7
+times from -40 to 125 C and 2% from 1.62 to 1.98 V, so their delay no longer
+follows VDD. The plot shows the drift of the model's equation at each stage
+(`make drift-stack`), and the second plot the transistors' drift after trim
+in the run above.
+
+![Drift stack before and after the correction](drift_stack.png)
 
 ## Supply current
 
-With EN high the oscillator draws 28.0 uA at 1.8 V, 27 C and typical process,
-averaged over whole periods of a transient (osc bench, same run).
+With EN high the oscillator draws 34.7 uA at 1.8 V, 27 C and typical process,
+averaged over whole periods of a transient (osc bench, same run). Of it,
+fc_cbias and each comparator take 5.8 uA (cbias bench, same run).
 
-With EN low every block is off and CLK stays low. The idle bench holds EN low
+With EN low the oscillator finishes its high phase, holds CLK low and turns
+every bias off, so the supply draws leakage only. The idle bench holds EN low
 for 250 us, because the ladder's decoupling charges through the ladder once
-its foot switch opens, and averages the supply current from 200 to 250 us
-(same run):
+its foot switch opens, averages the supply current from 200 to 250 us, and
+reads each block's share from a copy of the top cell with one supply source
+a block (same run):
 
-| Corner | VDD current, EN low |
-|---|---|
-| tt, 1.8 V, 27 C | 14.9 nA |
-| slow_cold, 1.62 V, -40 C | 0.66 nA |
-| fast_hot, 1.98 V, 125 C | 8.44 uA |
+| Block | tt, 1.8 V, 27 C | slow_cold, 1.62 V, -40 C | fast_hot, 1.98 V, 125 C |
+|---|---|---|---|
+| fc_outbuf | 1.99 nA | 0.007 nA | 3040 nA |
+| fc_latch | 3.34 nA | 0.053 nA | 2485 nA |
+| fc_trim | 0.72 nA | 0.275 nA | 240 nA |
+| fc_comparator, both | 0.48 nA | 0.278 nA | 164 nA |
+| fc_cbias | 0.14 nA | 0.097 nA | 45 nA |
+| fc_ota | 0.05 nA | 0.034 nA | 17 nA |
+| fc_iref | 0.02 nA | 0.007 nA | 8.7 nA |
+| fc_ladder | 0.003 nA | 0.002 nA | 0.56 nA |
+| Total | 6.74 nA | 0.76 nA | 6000 nA |
 
-At fast_hot the figure is leakage. Which devices carry it has not been broken
-down. The project's idle_current row holds the typical value under 1 uA;
-the other corners are printed by a stretch row that gates nothing.
+When hot, most of it is subthreshold current of standard PMOS devices held
+off at VGS = 0: the CLK driver's output stage and the latch's gates draw
+5.5 uA at fast_hot. The current reference's drain switch, an lvt PMOS that
+had the whole supply across it at VSG = 0 and drew 2.5 uA there, now has a
+standard NMOS in series. The project's idle_current row holds the typical
+value under 1 uA; the other corners are printed by a stretch row that gates
+nothing.
 
 ## Notes
 
-- The jitter figure is an estimate. ngspice has no periodic noise analysis, so
-  the rms noise at the comparator input, ladder included, from 10 Hz to
-  10 MHz, is divided by the ramp slope, with two independent crossings in each
-  period. The timing resistor's noise reaches the period through the charging
-  current and is left out.
+- The jitter figures are estimates. ngspice has no periodic noise analysis,
+  so the jitter row divides the rms noise at the comparator input, ladder
+  included, from 10 Hz to 10 MHz, by the ramp slope, with two independent
+  crossings in each period. The total_jitter row adds the charging current's
+  own noise over both ramps of a period, with the res_xhigh_po bodies' 4kT/R
+  added because ngspice's behavioural body makes none. The frequency wander
+  from 10 Hz to 10 kHz is 69 to 70 ppm rms against a design budget of 100 ppm.
 - ngspice runs the res_xhigh_po body as a behavioural resistor without the
   model card's temperature coefficient. Every trim, drift and model run
   restores it at the run's temperature through the kit's sheet-resistance
   parameter, and checks a lone resistor against the card's formula within
   0.1%. Without the correction the frequency would move by several percent
-  more over temperature (`make drift-uncorrected`, doc/drift_uncorrected.rst).
+  more over temperature (`make drift-uncorrected`, doc/drift_uncorrected.rst,
+  run at an earlier commit).
 - The comparators, switches and capacitors are simulated from their extracted
-  layouts (capacitance only). The ladder, OTA, current reference, trim mirror,
-  latch and output buffer are schematics with junction areas and estimated
-  wire loads, so signoff labels whole-circuit figures "on the schematic".
+  layouts (capacitance only). The ladder, OTA, current reference, comparator
+  bias, trim mirror, latch and output buffer are schematics with junction
+  areas and estimated wire loads, so signoff labels whole-circuit figures "on
+  the schematic".
 - The trim code comes from the phase-integrator model. Its parameters are
   fitted from block simulations at the same corner and supply, and the
   transistors then run at the predicted code and its two neighbours.
 
 ## What is not met
 
-Every row of the specification is met. These stay open:
+Every row of the specification is met, and so are the stretch rows for drift
+and jitter. These stay open, each in `signoff/pending` with its figures:
 
-- The drift stretch row (±1.5%) is missed at -2.53% at fast_hot, 125 C and
-  1.62 V. The design review's drift stack expected this, because the
-  timing resistor's remaining curvature and the loop delay both add at the
-  hot end. A temperature-compensated charging current is planned for it.
-- The design budget of 150 uVrms of comparator noise is missed at fast_hot,
-  151.9 uVrms with the comparator extracted (clean-clone CI run at commit
-  c90a688). The jitter rows that it serves are met, the stretch row too.
-- One extracted whole-circuit transient of 14 us takes 69 to 72 s of CPU,
-  against the 40 s that the design review set. The whole CI run stays inside
-  its CPU budget (README).
-- The EN-low current at fast_hot is 8.44 uA, over the 1 uA of the stretch row
+- The loop delay moves by 3.3 ns over temperature, supply and corners in the
+  drift stack's fits, against a 2 ns goal; over the model bench's nine points
+  it stays within 2 ns.
+- The ±1.0% aim of the corrected drift is missed at one point, -1.16% at
+  fast_hot, 125 C and 1.62 V.
+- The charging current's noise still outweighs the comparator's, so the
+  total jitter estimate is 0.030 to 0.031% against a 0.02% aim.
+- fc_cbias settles in 5.2 to 5.3 us at 125 C and 1.62 V on ss and ff, off the
+  judged corners, over the 5 us of its row.
+- One extracted whole-circuit transient of 14 us takes about 72 s of CPU,
+  against the 40 s that the design review set.
+- The EN-low current at fast_hot is 6.0 uA, over the 1 uA of the stretch row
   that prints it.
-
-Both budget items stand in `signoff/pending` with their figures.
 
 ## Plots
 
 ![Frequency against code, model and transistors](frequency_code.png)
 
-![Drift after trim](drift.png)
+![Drift after trim, transistors](drift.png)
 
 ![Comparator input noise](comparator_noise.png)
 
