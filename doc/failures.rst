@@ -581,3 +581,22 @@ of the total-jitter bench took gmin steps, about 0.35 s of CPU a point.
 
 - Fix: a bisection on 22 operating points finds the same trip point in about
   11 s.
+
+The dac bench's windows held no time point
+------------------------------------------
+
+The dac bench now counts through the 64 codes in one transient, with a
+staircase on CA in each code, instead of bringing the bias up from EN low for
+each code. Its first version read each level as the mean current over the
+last 0.5 us of the level, and every such ``meas ... avg`` failed with "out of
+interval".
+
+- Cause: on a level the time step grows to its 1 us limit, so a 0.5 us window
+  often holds no time point, and one that ends on a breakpoint of the
+  staircase holds none either.
+- Fix: each level is read with ``meas ... find`` 50 ns before its end, where
+  the current has settled and the capacitors take none of it. At tt the
+  staircase reads the same span to 1e-5 and the same steps to 4e-5 as the
+  slow ramp of one run a code did, and the glitches of up to 0.016% that those
+  runs left in single steps (largest step 0.982% at tt) are gone; the bench
+  takes 40 s of CPU a run instead of about 90 s.

@@ -28,7 +28,7 @@ SETTLED = 6e-6
 SETTLED_FROM_OPERATING_POINT = 0.8e-6
 
 # DAC FIT
-# Times of the ramp in benches/charge_path.sp. It passes VDD/3 at 1 s and ends
+# Times of the ramp on CA in the dac fit. It passes VDD/3 at 1 s and ends
 # 50 mV above it, so the capacitors take only picoamperes and the mirror
 # current is read quasi-static.
 DAC_RAMP_START = 20e-6
@@ -91,6 +91,7 @@ cw_fb fb 0 5f
 """
 EN_RISING = "pwl(0 0 %g 0 %g {vdd})" % (BIAS_ON, BIAS_ON + 10e-9)
 
+TRIM_DRIVES = "\n".join(f"vt{bit} t{bit}_drive 0 0" for bit in range(6))
 TRIM_PINS = "\n".join(f"vt{bit} t{bit}_drive 0 0\nrt{bit} t{bit}_drive t{bit} 1k" for bit in range(6))
 
 # Nodes whose settled voltages guide a later operating point
@@ -129,7 +130,9 @@ def dac_deck():
     """fc_ladder, fc_ota and fc_iref, with the dac bench's trim pins and charge path: PHA held on, a slow ramp on CA."""
     bias, hold, _ = bias_lines()
     return f"""{bias}
+{TRIM_DRIVES}
 .include "{CHARGE_PATH}"
+vramp ca 0 pwl(0 0 {DAC_RAMP_START:g} 0 1 {{vdd / 3}} {DAC_STOP:g} {{vdd / 3 + 0.05}})
 .options reltol=1e-4
 .save i(vramp) v(vref) v(fb) v(ca) v(vg) v(pg) v(pgc) v(xiref.rsplit) v(xiref.rx1)
 {hold}

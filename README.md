@@ -254,7 +254,7 @@ array), which its ratio row catches.
 | startup | whole circuit from EN low; a second run drops EN 3 ns after the fourth CLK rise | first_edge_us, latch_resolve_ns, shortest_pulse_ratio, clk_ends_low |
 | bias | fc_ladder, fc_ota and fc_iref with a PG load, EN step | settle_us, fb_minus_vref_mv, tail_vsd_mv, ota_out_vsd_mv, pass_vds_mv |
 | loop | the reference loop broken at the pass-device gate | phase_margin_deg, loop_gain_db |
-| dac | fc_iref, fc_trim and fc_switches, each code brought up from EN low, CA ramped to VREF + 50 mV, 64 codes | span_ratio, max_step_pct, min_step_pct, code63_ramp_change_pct |
+| dac | fc_iref, fc_trim and fc_switches brought up from EN low once, then the 64 codes in turn in one transient, CA stepped from 0 to VREF in four steps and to VREF + 50 mV in each | span_ratio, max_step_pct, min_step_pct, code63_ramp_change_pct |
 | comparator_noise | one comparator at its trip point, .noise | flicker_corner_khz, noise_uvrms, delay_ns |
 | jitter | comparator and fc_ladder at the crossing, .noise 10 Hz to 10 MHz | period_jitter_pct (an estimate) |
 | cbias | fc_cbias with both comparators on PGC, EN step | settle_us, icell_ua, icomp_ua |
