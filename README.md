@@ -53,7 +53,7 @@ RUN┤fc_ladder├──┬─►┤ fc_ota ├───►┤ fc_iref ├──
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` at commit
-9cd93de, with an empty HOME, where all four configurations ended SIGNOFF
+f92aee7, with an empty HOME, where all four configurations ended SIGNOFF
 PASS. The datasheet, `doc/datasheet.md`, has every row with its source. The
 comparator, the switches and the capacitors are simulated from their extracted
 layouts (capacitance only) in every bench; the ladder, OTA, current reference,
@@ -78,8 +78,8 @@ each row's temperatures, supplies and mismatch samples.
 | loop_stability | at least 45 deg | 71.8 to 81.1 deg | fast_hot |
 | bias_startup | at most 5 us | 2.97 to 3.84 us | slow_cold |
 | trim_span | at least 1.857 | 1.875 | all |
-| trim_step | at most 1% | 0.982% | tt |
-| trim_monotonic | at least 0% | 0.952% | tt |
+| trim_step | at most 1% | 0.966% | fast_hot |
+| trim_monotonic | at least 0% | 0.966% | fast_hot |
 | trim_monotonic_mismatch, 8 samples | at least 0% | 0.44 to 0.87% at tt, 0.26 to 0.89% at slow_cold and fast_hot | slow_cold |
 | flicker_corner | at most 10 kHz | 5.9 to 6.4 kHz | slow_cold |
 | model_agreement | ±1% | +0.15 to +0.57% | fast_hot, 1.62 V |
@@ -183,7 +183,7 @@ few wires are drawn in the script.
 | fc_switches | discharge from VREF + 50 mV to 1 mV (switches_discharge) | at most 100 ns | 12.8 ns | 14.7 ns | 12.1 ns |
 
 These figures come from `signoff run` on each cell's configuration (extracted,
-capacitance only) in the clean-clone run at commit 9cd93de, where each cell
+capacitance only) in the clean-clone run at commit f92aee7, where each cell
 also passes DRC (KLayout deck and Magic) and LVS. The comparator's delay bench
 biases it from fc_cbias, as the oscillator does; on PG it read 16.3, 14.4 and
 20.7 ns (clean-clone run at commit c90a688). In the same run the caps bench
@@ -386,7 +386,7 @@ The stack is the equation's own drift. The transistors agree within 0.2%
 ## Noise and wander
 
 The charge_noise bench counts every source of period jitter at each corner
-(estimates from .noise, clean-clone CI run at commit 9cd93de):
+(estimates from .noise, clean-clone CI run at commit f92aee7):
 
 | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -416,14 +416,15 @@ charging current gives 67 to 69 ppm. It is printed as
 
 ## Simulation time
 
-The clean-clone run of the whole `.ci/run` at commit 9cd93de, with an empty
-HOME, on this machine's 8 cores, took 1278 s of wall time and 8,858 s of user
-CPU (79 s of system), measured with `command time`. That is under the
-10,000 s that keeps a 2-core machine inside CI's 120 minutes, and 858 s over
-the 8,000 s aim. The previous clean-clone run, at commit 6bc5ec0, took
-12,006 s. signoff's spec check of feldspar_clock took 1074 s of that wall
-time and its faults 179 s; the three drawn cells' configurations take about
-a minute together.
+The clean-clone run of the whole `.ci/run` at commit f92aee7, with an empty
+HOME, on this machine's 8 cores, took 1100 s of wall time and 7,453 s of user
+CPU (82 s of system), measured with `command time`. That is under the
+10,000 s that keeps a 2-core machine inside CI's 120 minutes, and under the
+8,000 s aim. The clean-clone run at commit 6bc5ec0, before this work, took
+12,006 s, and the one at commit 9cd93de, with the dac bench still starting
+each code from EN low, 8,858 s. signoff's spec check of feldspar_clock took
+898 s of the wall time and its faults 172 s; the three drawn cells'
+configurations take about a minute together.
 
 Each bench's share, from the first and last file times of each of its run
 folders in the same run (wall time of single-threaded runs that shared the 8
@@ -431,16 +432,16 @@ cores, so an estimate of their CPU):
 
 | Bench | Runs | Seconds | Per run |
 |---|---|---|---|
-| drift | 50 | 3,604 | 72 |
-| dac | 27 | 2,448 | 91 |
-| osc | 11 | 956 | 87 |
-| startup | 3 | 335 | 112 |
-| model | 9 | 298 | 33 |
-| trim | 3 | 290 | 97 |
-| comparator_noise and jitter | 6 | 228 | 38 |
-| flow | 1 | 83 | 83 |
-| charge_noise | 3 | 68 | 23 |
-| idle, cbias, bias, loop, logic | 16 | 48 | 3 |
+| drift | 50 | 3,722 | 74 |
+| dac | 27 | 1,080 | 40 |
+| osc | 11 | 918 | 83 |
+| startup | 3 | 349 | 116 |
+| model | 9 | 330 | 37 |
+| trim | 3 | 271 | 90 |
+| comparator_noise and jitter | 6 | 234 | 39 |
+| flow | 1 | 78 | 78 |
+| charge_noise | 3 | 60 | 20 |
+| idle, cbias, bias, loop, logic | 16 | 49 | 3 |
 
 A drift point now costs about 55 s of CPU on an idle core, against 114 s
 before (tt, 125 C, 1.62 V, signoff sim at commits 6eafd43 and 95b626c): about
@@ -451,10 +452,11 @@ budget that the design review set at 40 s is still missed (`signoff/pending`).
 
 The per-point budget is set at 100 s of CPU, 5,000 s for the 50 drift points,
 so that the drift rows stay under half of the 10,000 s with room for the next
-step. Extracting the first three cells took one transient from 40 to 70 s;
-if extracting every block doubles the transient part again, a drift point
-reaches about 90 s. The dac bench is the next cut: each of its 64 codes starts
-from EN low, and its 27 runs take 2,448 s.
+step. Extracting the first three cells took one transient from 40 to 70 s; if
+extracting every block doubles the transient part again, a drift point
+reaches about 90 s. The dac bench now runs its 64 codes in one transient
+with a staircase on CA, at 40 s a run against about 90 s when each code
+started from EN low.
 
 ## Documents
 

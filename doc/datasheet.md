@@ -68,7 +68,7 @@ Below 318 Hz a 1.3 MHz clock fills the 12-bit count, which then saturates at
 ## Characteristics
 
 Every figure below comes from the clean-clone run of `.ci/run` at commit
-9cd93de, where every configuration ended SIGNOFF PASS. The worst value is
+f92aee7, where every configuration ended SIGNOFF PASS. The worst value is
 taken over the three corners (tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V,
 -40 C with high R and C, fast_hot at ff, 1.98 V, 125 C with low R and C) and
 over each row's temperatures, supplies and mismatch samples. "Extracted core"
@@ -98,8 +98,8 @@ extracted layouts and the other blocks from their schematics.
 | Reference start-up (bias_startup) | at most 5 us | 3.84 us | 2.97 to 3.84 us | slow_cold | schematic |
 | Comparator bias start-up (comparator_bias_startup) | at most 5 us | 3.89 us | 3.63 to 3.89 us | fast_hot | schematic bias, extracted comparators |
 | Trim span, code 63 over code 0 (trim_span) | at least 1.857 | 1.875 | | every corner | switches and caps extracted |
-| Largest trim step (trim_step) | at most 1% | 0.982% | 0.966 to 0.982% | tt | switches and caps extracted |
-| Smallest trim step (trim_monotonic) | at least 0 | 0.952% | 0.952 to 0.966% | tt | switches and caps extracted |
+| Largest trim step (trim_step) | at most 1% | 0.966% | 0.966% at every corner | fast_hot | switches and caps extracted |
+| Smallest trim step (trim_monotonic) | at least 0 | 0.966% | 0.966% at every corner | fast_hot | switches and caps extracted |
 | Smallest trim step, 8 mismatch samples (trim_monotonic_mismatch) | at least 0 | 0.44% | 0.44 to 0.87% | tt, sample 1 | switches and caps extracted |
 | Comparator flicker corner (flicker_corner) | at most 10 kHz | 6.4 kHz | 5.9 to 6.4 kHz | slow_cold | .noise, extracted comparator |
 | Test-mode logic bench failures (logic_bench) | 0 | 0 | | | RTL, Icarus |
