@@ -600,3 +600,20 @@ interval".
   slow ramp of one run a code did, and the glitches of up to 0.016% that those
   runs left in single steps (largest step 0.982% at tt) are gone; the bench
   takes 40 s of CPU a run instead of about 90 s.
+
+Degenerating the OTA's load put the reference on its false branch
+-----------------------------------------------------------------
+
+To cut the charging current's noise, the OTA's NMOS load mirror was
+degenerated with res_high_po in a scratch copy of the netlist (not in the
+tree). 100 kohm under each load and 50 kohm under the second-stage device cut
+the total jitter estimate from 0.0300 to 0.0282% at tt. With 240 kohm the
+operating point landed on the timing resistor's false branch, FB at -1.2 V,
+even with node sets, and the FB - VREF check of the bench caught it.
+
+- Cause: the larger source resistors slow the OTA's first stage and shift its
+  operating point, and gmin stepping then followed the res_xhigh_po body onto
+  its negative-resistance branch.
+- Fix: none taken. The gain is small against the 0.02% aim, and any
+  degeneration must first pass the bias and loop benches from EN rising; the
+  item stays open in ``signoff/pending`` (charge_noise_share).
