@@ -10,9 +10,10 @@ all: netlists layout model
 # GENERATED NETLISTS
 netlists:
 	python3 scripts/gen_trim.py
+	python3 scripts/gen_idle_split.py
 
 check-netlists: netlists
-	git diff --exit-code -- spice
+	git diff --exit-code -- spice benches/idle_split.sp
 
 # BEHAVIOURAL MODEL
 model: build/model/feldspar_clock.osdi
