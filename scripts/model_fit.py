@@ -92,7 +92,7 @@ cw_fb fb 0 5f
 EN_RISING = "pwl(0 0 %g 0 %g {vdd})" % (BIAS_ON, BIAS_ON + 10e-9)
 
 TRIM_DRIVES = "\n".join(f"vt{bit} t{bit}_drive 0 0" for bit in range(6))
-TRIM_PINS = "\n".join(f"vt{bit} t{bit}_drive 0 0\nrt{bit} t{bit}_drive t{bit} 1k" for bit in range(6))
+TRIM_PINS = TRIM_DRIVES + "\n" + "\n".join(f"rt{bit} t{bit}_drive t{bit} 1k" for bit in range(6))
 
 # Nodes whose settled voltages guide a later operating point
 GUIDED_NODES = ("vref", "fb", "vg", "pg", "pgc", "xiref.rsplit", "xiref.rx1")

@@ -188,8 +188,9 @@ class Runner:
     def _whole_circuit(self, vdd, code, stop, bias=None):
         """The top cell with its trim pins at code, a 200 fF load and a lone timing-resistor piece.
 
-        With the settled bias of a block fit, EN is high from the start and the
-        operating point holds only the timing nodes and Q, so the first ramp
+        With the settled bias of a block fit, EN is high from the start, the
+        fit's voltages guide the operating point, and it holds the timing
+        nodes, Q and the timing resistor's inner nodes, so the first ramp
         starts on a settled reference.
         """
         lone = timing_resistor_pieces(self.netlist)[0]
