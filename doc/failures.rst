@@ -617,3 +617,20 @@ even with node sets, and the FB - VREF check of the bench caught it.
 - Fix: none taken. The gain is small against the 0.02% aim, and any
   degeneration must first pass the bias and loop benches from EN rising; the
   item stays open in ``signoff/pending`` (charge_noise_share).
+
+The guided start put the timing resistor on its false branch
+------------------------------------------------------------
+
+With the reference nodes and the timing resistor's inner nodes only guided by
+``.nodeset``, 2 of 16 mismatch runs of the drift bench (tt, 125 C, 1.62 V)
+found an operating point with the split node of the resistor network at
+-962 V and FB at -1.73 V. The FB check caught both, and the runs fell back to
+a start from EN rising, which cost a second transient each.
+
+- Cause: gmin stepping is free to leave a node set, and it followed the
+  res_xhigh_po bodies of the parallel pair onto their negative-resistance
+  branch, as the EN-low operating point once did before its ``.ic`` holds.
+- Fix: the guided start holds ``rsplit`` and ``rx1`` at the dac fit's
+  settled voltages with ``.ic`` for the operating point only, and guides the
+  other nodes. The same eight samples then needed no fallback (drift bench,
+  signoff sim at commit d05be59).

@@ -13,7 +13,9 @@ charging current and the threshold both follow VREF, the supply cancels:
 The design now goes past its specification in two ways. The comparators take
 their tail current from their own bias cell, whose current rises with
 temperature and hardly follows VDD, so the comparator's delay moves by 3.0 ns
-over temperature, supply and corners instead of 11.2 ns. The timing resistor is res_generic_po in
+over temperature, supply and corners instead of 11.2 ns (extracted comparator,
+fc_comparator configuration swept over -40, 27 and 125 C and 1.62 and 1.98 V,
+signoff sim on the design of commit aca8b56 and of commit 95b626c). The timing resistor is res_generic_po in
 series with a parallel pair of res_xhigh_po and res_generic_po, sized so that
 R cancels what the rest of the loop does over temperature. After one trim at
 27 C and 1.8 V the frequency then holds within ±1.5% over supply, temperature,
@@ -213,7 +215,7 @@ from `requirements.txt`.
 | `make layout` | draws the three cells into `build/gds` |
 | `make model` | compiles the phase-integrator model into `build/model` |
 | `make test` | the measurement tests, the layout, the model, then `signoff run` on each configuration in `signoff/` |
-| `make netlists` | types out the trim mirror from `scripts/gen_trim.py` |
+| `make netlists` | types out the trim mirror from `scripts/gen_trim.py` and the idle bench's split top cell from `scripts/gen_idle_split.py` |
 | `make crossings` | each block's shortest bench at the crossing corners, into `doc/crossings.rst` |
 | `make mismatch-corners` | 8 fixed-seed samples of the drift and dac benches at slow_cold and fast_hot, into `doc/mismatch_drift.rst` and `doc/mismatch_dac.rst` |
 | `make drift-stack` | the model's block fits at every drift point, each drift split into its parts, into `doc/drift_stack.rst`, `doc/drift_stack.csv` and `doc/drift_stack.png` |
@@ -222,7 +224,7 @@ from `requirements.txt`.
 | `make plots` | the layout pictures in `doc/` |
 | `make datasheet-plots` | the drift and comparator noise plots in `doc/`, from the last `signoff run` of feldspar_clock in this tree |
 
-`.ci/run` checks that the committed trim netlist is the generated one, then
+`.ci/run` checks that the committed generated netlists are the generated ones, then
 runs `make test` and prints the open items. The sweeps are too long for CI and
 are run by hand. Their tables are committed with the commit they ran at.
 
@@ -259,7 +261,7 @@ array), which its ratio row catches.
 | jitter | comparator and fc_ladder at the crossing, .noise 10 Hz to 10 MHz | period_jitter_pct (an estimate) |
 | cbias | fc_cbias with both comparators on PGC, EN step | settle_us, icell_ua, icomp_ua |
 | charge_noise | fc_ladder, fc_ota, fc_iref and fc_trim into IOUT held at VREF/2, and the jitter bench's comparator, .noise 10 Hz to 10 MHz | total_jitter_pct and each source's share, wander_ppm (estimates) |
-| idle | whole circuit with EN held low for 250 us, and a copy of the top cell with one supply source a block | idle_na, clk_max_v, idle_BLOCK_na |
+| idle | whole circuit with EN held low for 250 us, beside a copy of the top cell with one supply source a block (typed out by `scripts/gen_idle_split.py`) | idle_na, clk_max_v, idle_BLOCK_na |
 | trim | command bench: the model's code at 27 C and 1.8 V, then transistors at it and its two neighbours | code, best_error_pct |
 | drift | command bench: the model's code, then transistors at 27 C and 1.8 V and at the row's temperature and supply | drift_pct |
 | model | command bench: block fits, the compiled model and the transistors at code 32, at the corner's temperature and the row's supply | vref_v, current_ua, c_node_pf, t_d_ns, model_freq_mhz, transistor_freq_mhz, error_pct |

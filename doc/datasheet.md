@@ -132,10 +132,12 @@ run again for this design).
 The timing resistor is a network, sized by `scripts/size_timing_resistor.py`
 from the drift stack of the model's block fits so that R cancels what the
 rest of the loop does over temperature: 114.8 kohm at 27 C, 0.38% lower at
--40 C and 0.24% lower at 125 C at the typical sheet resistance. The
+-40 C and 0.24% lower at 125 C at the typical sheet resistance, by the kit's
+model card. The
 comparators' tail current comes from fc_cbias, whose current rises about 1.7
-times from -40 to 125 C and 2% from 1.62 to 1.98 V, so their delay no longer
-follows VDD. The plot shows the drift of the model's equation at each stage
+times from -40 to 125 C and 2% from 1.62 to 1.98 V (cbias bench and operating
+points of the cell on the schematic, signoff sim on the design of commit
+aca8b56), so their delay no longer follows VDD. The plot shows the drift of the model's equation at each stage
 (`make drift-stack`), and the second plot the transistors' drift after trim
 in the run above.
 
