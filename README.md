@@ -426,7 +426,12 @@ CPU (82 s of system), measured with `command time`. That is under the
 12,006 s, and the one at commit 9cd93de, with the dac bench still starting
 each code from EN low, 8,858 s. signoff's spec check of feldspar_clock took
 898 s of the wall time and its faults 172 s; the three drawn cells'
-configurations take about a minute together.
+configurations take about a minute together. The last clean-clone run, at
+commit dac1a3c after the review that generated the idle bench's split top
+cell, ended SIGNOFF PASS on all four configurations in 1165 s of wall time and
+8,076 s of user CPU on the same 8 cores, 76 s over the aim with the same
+benches, and `make osc` then ran in that clone from an empty build folder in
+77 s.
 
 Each bench's share, from the first and last file times of each of its run
 folders in the same run (wall time of single-threaded runs that shared the 8
