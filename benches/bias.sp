@@ -18,10 +18,18 @@ Xota vdd_ota 0 vref fb vg pg fc_ota
 Xiref vdd_iref 0 en vg fb pg fc_iref
 
 * PG LOAD
-* Trim mirror (135 units) and two comparators (132 units each), drains
-* at mid-supply. The current also serves as the mirrored copy of I_R.
-XMpgload pgload pg vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=399 m=399 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vpgload pgload 0 {vdd/2}
+* The trim mirror with its PG diode, at code 100000, into IOUT held at
+* mid-ramp. The output current is the mirrored copy of I_R that settles.
+Vtrim vdd_trim 0 {vdd}
+Vcode code_drive 0 {vdd}
+Rcode5 code_drive t5 1k
+Rcode0 0 t0 1k
+Rcode1 0 t1 1k
+Rcode2 0 t2 1k
+Rcode3 0 t3 1k
+Rcode4 0 t4 1k
+Xtrim vdd_trim 0 en pg t0 t1 t2 t3 t4 t5 pgload fc_trim
+Vpgload pgload 0 {vdd/6}
 
 * VREF LOAD
 * Input gates of the two comparators, inverted by their tail node
@@ -60,7 +68,8 @@ let error = abs(iload / iload_end - 1)
 meas tran tsettle when error=0.01 cross=last
 
 let settle_us = (tsettle - ten) * 1e6
-let iref_ua = -iref_end * 1e6
+* Code 100000 mirrors I_R at a ratio of one
+let iref_ua = iload_end * 1e6
 let fb_minus_vref_mv = (fb_end - vref_end) * 1e3
 let vref_v = vref_end
 let tail_vsd_mv = (supply - tail_end) * 1e3

@@ -23,13 +23,23 @@ Vtest vg_test 0 dc 0 ac 1
 
 * OTA OUTPUT LOAD
 * A second fc_iref gives the OTA output the gate load of the pass device and
-* the start-up sensor that it drives in the closed loop
+* the start-up sensor that it drives in the closed loop. Its PG gets a diode
+* of its own, so its pass device sits at its working point.
 Vreplica vdd_replica 0 {vdd}
 Xreplica vdd_replica 0 en vg_return fb_replica pg_replica fc_iref
+XMreplica pg_replica pg_replica vdd_replica vdd_replica sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=104 m=104 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PG LOAD
-XMpgload pgload pg vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=399 m=399 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vpgload pgload 0 {vdd/2}
+* The trim mirror with its PG diode, at code 100000, into IOUT at mid-ramp
+Vcode code_drive 0 {vdd}
+Rcode5 code_drive t5 1k
+Rcode0 0 t0 1k
+Rcode1 0 t1 1k
+Rcode2 0 t2 1k
+Rcode3 0 t3 1k
+Rcode4 0 t4 1k
+Xtrim vdd_fixture 0 en pg t0 t1 t2 t3 t4 t5 pgload fc_trim
+Vpgload pgload 0 {vdd/6}
 
 * VREF LOAD
 XMcompa vdd_fixture vref vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -39,7 +49,7 @@ XMcompb vdd_fixture vref vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8_lvt w=8
 
 .control
 set num_threads=1
-save vg_return vg_drive fb vref i(Viref)
+save vg_return vg_drive fb vref
 op
 
 * FALSE OPERATING POINT
@@ -49,9 +59,8 @@ op
 if abs(v(fb) - v(vref)) > 0.01
   echo "Error: bias loop off its operating point"
 end
-let op_iref_ua = -i(Viref) * 1e6
 let op_fb_minus_vref_mv = (v(fb) - v(vref)) * 1e3
-print op_iref_ua op_fb_minus_vref_mv
+print op_fb_minus_vref_mv
 ac dec 40 1 1g
 
 let gain = vdb(vg_return) - vdb(vg_drive)

@@ -9,7 +9,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-CELLS = ["fc_comparator", "fc_switches", "fc_caps"]
+CELLS = ["fc_comparator", "fc_switches", "fc_caps", "fc_trim", "fc_cbias", "fc_iref", "fc_ota", "fc_ladder", "fc_latch", "fc_outbuf"]
 
 
 def main(argv=None):

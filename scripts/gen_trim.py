@@ -1,18 +1,27 @@
 #!/usr/bin/env python3
-"""Types out spice/fc_trim.spice, the trimmed PMOS mirror of the bias line PG."""
+"""Types out spice/fc_trim.spice, the PG diode and its trimmed PMOS mirror."""
 
 from pathlib import Path
 
-UNIT_W = 1.0  # mirror unit, the same device as the PG diode in fc_iref
+UNIT_W = 1.0  # mirror unit, also the PG diode unit
 UNIT_L = 8.0
 SWITCH_W = 0.42  # least width, for the least junction on IOUT
 SWITCH_L = 0.35  # shortest pfet_01v8_lvt
+DIODE_UNITS = 104
 FIXED_UNITS = 72
 BITS = 6
 
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def group_units():
+    """Unit count of each output group, the fixed group first, then TRIM0 to TRIM5.
+
+    The netlist and the drawn array both take their counts from here.
+    """
+    return {"f": FIXED_UNITS, **{f"b{bit}": 2 ** bit for bit in range(BITS)}}
 
 
 def number(value):
@@ -34,6 +43,7 @@ def unit(name, gate, dump_gate):
 
 
 def netlist():
+    counts = group_units()
     lines = [f".subckt fc_trim VDD VSS EN PG {' '.join(f'TRIM{bit}' for bit in range(BITS))} IOUT",
              "* Typed out by scripts/gen_trim.py; edit the script, not this file.",
              "* Every unit is its own instance so that each draws its own mismatch. The",
@@ -54,20 +64,26 @@ def netlist():
                       device(f"XM{gate}n1", gate, drive, f"{gate}n", "VSS", NFET, 0.84, 0.15),
                       device(f"XM{gate}n2", f"{gate}n", "EN", "VSS", "VSS", NFET, 0.84, 0.15)]
 
+    lines += ["", f"* PG DIODE ({DIODE_UNITS})",
+              "* fc_iref's current I_R = VREF/R sets PG here, on the same unit as the",
+              "* outputs, so k = (72 + code)/104 rests on matched neighbours in one array."]
+    for index in range(DIODE_UNITS):
+        lines.append(device(f"XMd{index}", "PG", "PG", "VDD", "VDD", LVT, UNIT_W, UNIT_L))
+
     lines += ["", "* MIRROR UNITS",
-              f"* XMu is the PG unit (w={number(UNIT_W)} l={number(UNIT_L)}), the same device as the diode in fc_iref.",
+              f"* XMu is the PG unit (w={number(UNIT_W)} l={number(UNIT_L)}), the same device as the diode.",
               "* A unit that is not selected is steered to VSS by XMx rather than left to",
               "* float up to VDD. An off lvt switch with its source at VDD leaks up to",
               "* 0.9 uA at ff and 125 C, which would swamp the 60 nA unit. With the node",
               "* held low, both off switches see a negative VSG. The switch length is a",
               "* compromise between that leakage and the drop across the on switch.",
-              "", f"* FIXED UNITS ({FIXED_UNITS})"]
-    for index in range(FIXED_UNITS):
+              "", f"* FIXED UNITS ({counts['f']})"]
+    for index in range(counts["f"]):
         lines += unit(f"f{index}", "ENB", "VDD")
 
     for bit in range(BITS):
-        lines += ["", f"* BIT {bit} ({2 ** bit} units)"]
-        for index in range(2 ** bit):
+        lines += ["", f"* BIT {bit} ({counts[f'b{bit}']} units)"]
+        for index in range(counts[f"b{bit}"]):
             lines += unit(f"b{bit}_{index}", f"s{bit}b", f"x{bit}b")
 
     lines += [".ends fc_trim"]

@@ -1,11 +1,8 @@
 .subckt fc_iref VDD VSS EN VG FB PG
 * The OTA holds FB at VREF, so I_R = VREF/R flows through the native pass
-* device into the PG diode. EN low pulls PG to VDD and VG to VSS, which turns
-* off every mirror on PG and the OTA tail.
-
-* PG DIODE
-* 104 mirror units, one instance so ngspice keeps the kit's multiplier
-XMdiode PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=104 m=104 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* device from PG, whose 104-unit diode sits in the mirror array of fc_trim.
+* EN low pulls PG to VDD and VG to VSS, which turns off every mirror on PG
+* and the OTA tail.
 
 * PASS DEVICE
 * Native, so VG sits within 0.2 V of FB at every corner and the OTA output
