@@ -23,7 +23,9 @@ Ren en_source en 1k
 * BIAS CORE
 Xladder_bias vdd 0 en vref fc_ladder
 Xota vdd 0 vref fb vg pg fc_ota
-Xiref vdd 0 en vg fb pg fc_iref
+Xiref vdd 0 en vg fb pg_iref fc_iref
+* The whole chain's current, read where it enters fc_iref
+Vchain pg pg_iref 0
 
 * TRIM PINS
 * Code 100000, through the pins' 1 kohm source resistance
@@ -87,7 +89,7 @@ XMidlen load_idle out_idle 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 set num_threads=1
 set sparse
 set filetype=binary
-save all @r.xiref.xrg0.rsky130_fd_pr__res_generic_po[i] @r.xiref.xrpg0.rsky130_fd_pr__res_generic_po[i]
+save all
 
 * TRIP POINT
 * Bisection on operating points. A DC sweep here takes gmin steps at every
@@ -129,32 +131,23 @@ if abs(v(fb) - v(vref)) > 0.01
   echo "Error: bias loop off its operating point"
   quit 1
 end
-let chain_current = @r.xiref.xrg0.rsky130_fd_pr__res_generic_po[i]
-let xhigh_current = chain_current - @r.xiref.xrpg0.rsky130_fd_pr__res_generic_po[i]
 let iout_a = abs(v(isense))
 let vref_volts = v(vref_cmp)
-let timing_r_ohm = v(fb) / chain_current
-
-* XHIGH BODIES
-* The parallel branch's two bodies, as a series resistance: a noise voltage in
-* that branch reaches the chain scaled by its share of the current. A branch
-* of more segments than the two named here fails the head check.
-let xhigh_drop = v(xiref.xrpx0.t1) - v(xiref.xrpx0.t2) + v(xiref.xrpx1.t1) - v(xiref.xrpx1.t2)
-if v(xiref.rsplit) - xhigh_drop > 0.02 * v(xiref.rsplit)
-  echo "Error: the res_xhigh_po bodies carry only $&xhigh_drop V of the branch's drop"
-  quit 1
-end
-let xhigh_body_ohm = xhigh_drop * xhigh_current / chain_current^2
+let fb_volts = v(fb)
+let split_volts = v(xiref.rsplit)
+let middle_volts = v(xiref.rx1)
+let chain_a = i(Vchain)
 let ramp_s = v(charge_time)
 let period_s = v(period_time)
-write charge_noise_op.raw iout_a vref_volts timing_r_ohm xhigh_body_ohm ramp_s period_s
+
+* TIMING RESISTOR
+* Labelled nets of fc_iref only, since its devices are renamed once it is
+* drawn; measure.jitter_total splits the chain current between the two
+* parallel branches from the schematic's segments.
+write charge_noise_op.raw iout_a vref_volts fb_volts split_volts middle_volts chain_a ramp_s period_s
 let iout_ua = iout_a * 1e6
-let timing_r_kohm = timing_r_ohm * 1e-3
-let xhigh_body_kohm = xhigh_body_ohm * 1e-3
 echo "iout_ua = $&iout_ua"
 echo "vref_v = $&vref_volts"
-echo "timing_r_kohm = $&timing_r_kohm"
-echo "xhigh_body_kohm = $&xhigh_body_kohm"
 
 * COMPARATOR AND LADDER
 noise v(xdut.v2) Vin dec 20 10 10meg

@@ -5,79 +5,82 @@ from pathlib import Path
 
 import numpy as np
 
+from spicelib import RawRead
+
 from measure.noise import MeasureError, read_spectrum
+from scripts.size_timing_resistor import netlist_network
 
 JITTER_BAND = (10.0, 10e6)
 WANDER_BAND = (10.0, 10e3)
 BOLTZMANN = 1.380649e-23
 POINTS_PER_DECADE = 100_000
 
-# Device paths of the charge path, first match wins. Whatever fc_iref gains
-# beyond its diode and resistor (a correcting current, say) lands in iref_other.
-GROUPS = (
-    ("ota", ("xota.",)),
-    ("timing_resistor", ("xiref.xrg", "xiref.xrx", "xiref.xrp")),
-    ("pg_diode", ("xiref.xmdiode",)),
-    ("iref_other", ("xiref.",)),
-    ("trim_units", ("xtrim.xmu",)),
-    ("trim_switches", ("xtrim.",)),
-    ("ladder", ("xladder_bias.",)),
-    ("switches", ("xswitches.",)),
+# Cells of the charge path, by instance. The extracted cells name their
+# devices afresh, so sources are grouped by cell, and the timing resistor is
+# told from the rest of fc_iref by its kind, the only resistors there.
+CELLS = (
+    ("ota", "xota."),
+    ("iref_other", "xiref."),
+    ("mirror", "xtrim."),
+    ("ladder", "xladder_bias."),
+    ("switches", "xswitches."),
 )
-CHARGE_PATH = tuple(name for name, _ in GROUPS)
-OP_VECTORS = ("iout_a", "vref_volts", "timing_r_ohm", "xhigh_body_ohm", "ramp_s", "period_s")
+CHARGE_PATH = ("ota", "timing_resistor", "iref_other", "mirror", "ladder", "switches")
+OP_VECTORS = ("iout_a", "vref_volts", "fb_volts", "split_volts", "middle_volts", "chain_a", "ramp_s", "period_s")
+FC_IREF = Path(__file__).resolve().parent.parent / "spice" / "fc_iref.spice"
 
 
 # FILES
 
 def read_raw(path):
-    """Real vectors of an ngspice raw file, ASCII or binary, by name."""
+    """Real vectors of an ngspice raw file, ASCII or binary, by name, read with spicelib."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    data = path.read_bytes()
-    names, points, values = [], None, None
-    offset = 0
     try:
-        while True:
-            end = data.index(b"\n", offset)
-            line = data[offset:end].decode()
-            offset = end + 1
-            if line.startswith("Flags:") and "complex" in line:
+        # every trace in one pass; read one at a time, spicelib rescans the file for each
+        raw = RawRead(str(path), traces_to_read="*", dialect="ngspice", verbose=False)
+        names = raw.get_trace_names()
+        vectors = {}
+        for name in names:
+            values = np.asarray(raw.get_wave(name))
+            if np.iscomplexobj(values):
                 raise MeasureError(f"{path}: complex data")
-            if line.startswith("No. Points:"):
-                points = int(line.split(":")[1])
-            if line.startswith("Variables:"):
-                while True:
-                    end = data.index(b"\n", offset)
-                    words = data[offset:end].decode().split()
-                    if len(words) < 3 or not words[0].isdigit():
-                        break
-                    names.append(words[1])
-                    offset = end + 1
-            if line.startswith("Binary:"):
-                count = points * len(names)
-                values = np.frombuffer(data, dtype="<f8", count=count, offset=offset)
-                break
-            if line.startswith("Values:"):
-                words = data[offset:].decode().split()
-                numbers = [float(word) for index, word in enumerate(words) if index % (len(names) + 1)]
-                values = np.array(numbers)
-                break
-    except (ValueError, UnicodeDecodeError) as error:
+            values = values.astype(float)
+            # spicelib wraps a vector's name in v() or i() by its type
+            key = name[2:-1] if name.startswith(("v(", "i(")) and name.endswith(")") else name
+            vectors[key] = values.copy()
+    except MeasureError:
+        raise
+    except Exception as error:  # spicelib raises several kinds on a damaged file
         raise MeasureError(f"{path}: unreadable raw file ({error})") from None
-    if values is None or not names or not points or values.size != points * len(names):
+    if not vectors or len({len(values) for values in vectors.values()}) != 1 or not len(next(iter(vectors.values()))):
         raise MeasureError(f"{path}: unreadable raw file")
-    table = values.reshape(points, len(names))
-    vectors = {}
-    for index, name in enumerate(names):
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        vectors[name] = table[:, index].copy()
     return vectors
 
 
-def read_operating_point(path):
+def parallel_to_series(netlist=FC_IREF):
+    """Resistance of the parallel res_generic_po branch over the series one, from the schematic's segments.
+
+    Both are res_generic_po of one width, so their ratio is that of their
+    numbers of squares at every corner and temperature. The heads, a fraction
+    of a percent of a segment, are left out of both.
+    """
+    network = netlist_network(Path(netlist).read_text())
+    if network.parallel_generic is None:
+        raise MeasureError(f"{netlist}: fc_iref has no parallel res_generic_po branch")
+    squares = [piece.segments * piece.segment_length / piece.width
+               for piece in (network.parallel_generic, network.series_generic)]
+    return squares[0] / squares[1]
+
+
+def read_operating_point(path, netlist=FC_IREF):
+    """The bench's operating point, with the timing resistor's split worked out from its labelled nets.
+
+    The current of the whole chain comes in through PG. The series segments
+    give the sheet at this corner, the parallel generic branch follows from
+    them, and what it leaves of the chain current runs in the res_xhigh_po pair.
+    """
     vectors = read_raw(path)
     missing = [name for name in OP_VECTORS if name not in vectors]
     if missing:
@@ -85,6 +88,17 @@ def read_operating_point(path):
     values = {name: float(vectors[name][0]) for name in OP_VECTORS}
     if not all(np.isfinite(value) and value > 0 for value in values.values()):
         raise MeasureError(f"{path}: operating point values not all positive")
+    fb, split, chain = values["fb_volts"], values["split_volts"], values["chain_a"]
+    if not split < fb:
+        raise MeasureError(f"{path}: the split node is not below FB")
+    if abs(values["middle_volts"] / split - 0.5) > 0.02:
+        raise MeasureError(f"{path}: rx1 at {values['middle_volts'] / split:.3f} of the split node, not midway")
+    series = (fb - split) / chain
+    xhigh_current = chain - split / (series * parallel_to_series(netlist))
+    if not 0 < xhigh_current < chain:
+        raise MeasureError(f"{path}: the res_xhigh_po pair carries {xhigh_current:.3g} A of {chain:.3g} A")
+    values["timing_r_ohm"] = fb / chain
+    values["xhigh_body_ohm"] = split * xhigh_current / chain**2
     return values
 
 
@@ -112,23 +126,25 @@ def device_densities(vectors):
     return devices
 
 
-def group_of(path):
-    for group, prefixes in GROUPS:
-        if path.startswith(prefixes):
+def group_of(kind, path):
+    if kind == "r" and path.startswith("xiref."):
+        return "timing_resistor"
+    for group, prefix in CELLS:
+        if path.startswith(prefix):
             return group
     return "fixture"
 
 
 def group_powers(devices, length):
     powers = {group: np.zeros(length) for group in CHARGE_PATH + ("fixture",)}
-    for (_, path), density in devices.items():
-        powers[group_of(path)] += density**2
+    for (kind, path), density in devices.items():
+        powers[group_of(kind, path)] += density**2
     return powers
 
 
 def silent_resistors(devices):
     return [path for (kind, path), density in devices.items()
-            if kind == "r" and group_of(path) in CHARGE_PATH and np.max(density) <= 0]
+            if kind == "r" and group_of(kind, path) in CHARGE_PATH and np.max(density) <= 0]
 
 
 # INTEGRALS
@@ -213,8 +229,9 @@ def measure(noise_vectors, op, comparator, temperature):
     if not 0.9 < resistor_ratio < 1.1:
         raise MeasureError(f"timing resistor noise {resistor_ratio:.3g} of 4kT/R")
     xhigh_simulated = np.zeros(len(frequency))
-    for (_, path), density in devices.items():
-        if path.startswith(("xiref.xrx", "xiref.xrpx")):
+    for (kind, path), density in devices.items():
+        # the kit's res_xhigh_po subcircuit names its two heads rend1 and rend2
+        if group_of(kind, path) == "timing_resistor" and path.endswith((".rend1", ".rend2")):
             xhigh_simulated += density**2
     total = total + powers["xhigh_body"]
 
@@ -229,6 +246,8 @@ def measure(noise_vectors, op, comparator, temperature):
         figures[f"{group}_100khz_pa"] = 1e12 * np.sqrt(powers[group][at_100khz])
         figures[f"{group}_jitter_pct"] = current_jitter_pct(frequency, powers[group], current, ramp, period)
     figures["resistor_noise_ratio"] = resistor_ratio
+    figures["timing_r_kohm"] = op["timing_r_ohm"] * 1e-3
+    figures["xhigh_body_kohm"] = op["xhigh_body_ohm"] * 1e-3
     series = op["timing_r_ohm"] / np.sqrt(gain[at_100khz])
     figures["xhigh_simulated_nv"] = 1e9 * np.sqrt(xhigh_simulated[at_100khz]) * series
     figures["xhigh_expected_nv"] = 1e9 * np.sqrt(4 * BOLTZMANN * kelvin * op["xhigh_body_ohm"])

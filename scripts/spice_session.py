@@ -8,10 +8,13 @@ import numpy as np
 
 LIBRARY = "libngspice.so"
 
-# The same lines that void a batch run
+# The same lines that void a batch run, and a hold on a node that is not
+# there: ngspice only warns, and a lost hold on the timing resistor's inner
+# nodes lets it settle on its false branch.
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                   r"Unable to open input file|^Too (few|many) parameters for subcircuit")
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                   r"(IC|Nodeset) on non-existent node")
 
 
 class SpiceError(Exception):

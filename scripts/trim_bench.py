@@ -135,8 +135,12 @@ def guided_start_held(fb, vref, bias):
     return abs(fb - vref) < GUIDED_TOLERANCE and abs(vref - bias["vref"]) < GUIDED_TOLERANCE
 
 
-def timing_resistor_pieces(netlist):
-    """(w, l) of each res_xhigh_po in fc_iref as simulated."""
+def timing_resistor_pieces(netlist=ROOT / "spice" / "fc_iref.spice"):
+    """(w, l) of each res_xhigh_po in the schematic of fc_iref.
+
+    The drawn cell's extracted netlist names the pieces by a sized model with
+    l= only, so the sizes come from the schematic that the layout is drawn from.
+    """
     found = re.search(r"(?ims)^\.subckt\s+fc_iref\b.*?^\.ends", Path(netlist).read_text())
     if not found:
         raise BenchError(f"{netlist} holds no fc_iref")
@@ -193,7 +197,7 @@ class Runner:
         nodes, Q and the timing resistor's inner nodes, so the first ramp
         starts on a settled reference.
         """
-        lone = timing_resistor_pieces(self.netlist)[0]
+        lone = timing_resistor_pieces()[0]
         bits = "\n".join(f"vbit{bit} bit{bit} 0 dc {vdd if code >> bit & 1 else 0:g}\nrt{bit} bit{bit} trim{bit} 1k"
                          for bit in range(6))
         if bias is None:

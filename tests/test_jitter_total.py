@@ -89,7 +89,7 @@ def test_groups_and_the_body_noise():
     ota = np.full_like(FREQUENCY, 3e-12)
     trim = np.full_like(FREQUENCY, 1e-12)
     sources = {"onoise.m.xota.xmload1.msky130_fd_pr__nfet_01v8": ota,
-               "onoise.m.xtrim.xmuf0.msky130_fd_pr__pfet_01v8_lvt": trim,
+               "onoise.m.xtrim.x17.msky130_fd_pr__pfet_01v8_lvt": trim,
                "onoise_rt0": np.zeros_like(FREQUENCY)}
     sources.update(timing_chain(FREQUENCY, OP["timing_r_ohm"], OP["xhigh_body_ohm"]))
     comparator = (FREQUENCY, np.full_like(FREQUENCY, 40e-9))
@@ -97,9 +97,9 @@ def test_groups_and_the_body_noise():
     body = 1e12 * np.sqrt(4 * 1.380649e-23 * KELVIN * OP["xhigh_body_ohm"]) / OP["timing_r_ohm"]
     assert figures["xhigh_body_100khz_pa"] == pytest.approx(body, rel=1e-3)
     assert figures["ota_100khz_pa"] == pytest.approx(3, rel=1e-6)
-    assert figures["trim_units_100khz_pa"] == pytest.approx(1, rel=1e-6)
+    assert figures["mirror_100khz_pa"] == pytest.approx(1, rel=1e-6)
     assert figures["resistor_noise_ratio"] == pytest.approx(1, rel=1e-6)
-    assert figures["ota_jitter_pct"] == pytest.approx(3 * figures["trim_units_jitter_pct"], rel=1e-6)
+    assert figures["ota_jitter_pct"] == pytest.approx(3 * figures["mirror_jitter_pct"], rel=1e-6)
     assert figures["total_jitter_pct"] == pytest.approx(np.hypot(figures["current_jitter_pct"], figures["comparator_jitter_pct"]))
     assert figures["current_jitter_pct"] > figures["ota_jitter_pct"]
 
@@ -135,6 +135,7 @@ def test_raw_file_ascii_and_binary(tmp_path):
     ascii_vectors = jitter_total.read_raw(CASES / "jitter_total_op.txt")
     assert ascii_vectors["iout_a"][0] == pytest.approx(5.35e-6)
     assert ascii_vectors["ramp_s"][0] == pytest.approx(480e-9)
+    assert ascii_vectors["split_volts"][0] == pytest.approx(0.26)
     names = ["frequency", "onoise_spectrum"]
     table = np.column_stack([FREQUENCY, np.full_like(FREQUENCY, 2e-12)])
     header = "Title: test\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
@@ -149,10 +150,12 @@ def test_raw_file_ascii_and_binary(tmp_path):
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     sources = {"onoise.m.xota.xmload1.msky130_fd_pr__nfet_01v8": np.full_like(FREQUENCY, 2e-12)}
-    sources.update(timing_chain(FREQUENCY, 113.6e3, 32.4e3))
+    op = jitter_total.read_operating_point(CASES / "jitter_total_op.txt")
+    sources.update(timing_chain(FREQUENCY, op["timing_r_ohm"], op["xhigh_body_ohm"]))
     vectors = noise_vectors(sources)
     names = list(vectors)
-    header = f"Flags: real\nNo. Variables: {len(names)}\nNo. Points: {len(FREQUENCY)}\nVariables:\n"
+    header = "Title: test\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+    header += f"No. Variables: {len(names)}\nNo. Points: {len(FREQUENCY)}\nVariables:\n"
     header += "".join(f"\t{index}\t{name}\tnotype\n" for index, name in enumerate(names)) + "Binary:\n"
     table = np.column_stack([vectors[name] for name in names]).astype("<f8")
     (tmp_path / "charge.raw").write_bytes(header.encode() + table.tobytes())
@@ -187,3 +190,66 @@ def test_garbled_raw_fails(case):
 def test_operating_point_without_current_fails():
     with pytest.raises(MeasureError, match="iout_a"):
         jitter_total.read_operating_point(CASES / "jitter_total_no_current.txt")
+
+
+# TIMING RESISTOR SPLIT
+
+SCHEMATIC = """.subckt fc_iref VDD VSS EN VG FB PG
+XRG0 FB rt1 sky130_fd_pr__res_generic_po w=2 l=100
+XRG1 rt1 rsplit sky130_fd_pr__res_generic_po w=2 l=100
+XRPX0 rsplit rx1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=72.22
+XRPX1 rx1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=72.22
+XRPG0 rsplit rg1 sky130_fd_pr__res_generic_po w=2 l=100
+XRPG1 rg1 rg2 sky130_fd_pr__res_generic_po w=2 l=100
+XRPG2 rg2 rg3 sky130_fd_pr__res_generic_po w=2 l=100
+XRPG3 rg3 rg4 sky130_fd_pr__res_generic_po w=2 l=100
+XRPG4 rg4 rg5 sky130_fd_pr__res_generic_po w=2 l=100
+XRPG5 rg5 VSS sky130_fd_pr__res_generic_po w=2 l=100
+.ends fc_iref
+"""
+
+
+def test_parallel_branch_is_three_times_the_series_one(tmp_path):
+    netlist = tmp_path / "fc_iref.spice"
+    netlist.write_text(SCHEMATIC)
+    assert jitter_total.parallel_to_series(netlist) == pytest.approx(3.0, rel=1e-12)
+
+
+def test_operating_point_splits_the_chain(tmp_path):
+    # series 65.4 kohm from 0.6 - 0.26 V over 5.2 uA, parallel generic 3 x that,
+    # so 1.326 uA there and 3.874 uA in the res_xhigh_po pair
+    netlist = tmp_path / "fc_iref.spice"
+    netlist.write_text(SCHEMATIC)
+    values = jitter_total.read_operating_point(CASES / "jitter_total_op.txt", netlist)
+    series = 0.34 / 5.2e-6
+    xhigh = 5.2e-6 - 0.26 / (3 * series)
+    assert values["timing_r_ohm"] == pytest.approx(0.6 / 5.2e-6, rel=1e-9)
+    assert values["xhigh_body_ohm"] == pytest.approx(0.26 * xhigh / 5.2e-6**2, rel=1e-9)
+    assert values["xhigh_body_ohm"] == pytest.approx(37.25e3, rel=1e-3)
+
+
+def test_operating_point_of_the_committed_schematic():
+    values = jitter_total.read_operating_point(CASES / "jitter_total_op.txt")
+    assert 0 < values["xhigh_body_ohm"] < values["timing_r_ohm"]
+
+
+def test_rx1_off_midway_fails():
+    with pytest.raises(MeasureError, match="rx1"):
+        jitter_total.read_operating_point(CASES / "jitter_total_off_midway.txt")
+
+
+def test_schematic_without_parallel_branch_fails(tmp_path):
+    netlist = tmp_path / "fc_iref.spice"
+    netlist.write_text(".subckt fc_iref VDD VSS EN VG FB PG\n"
+                       "XRX0 FB rt1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=16\n"
+                       "XRG0 rt1 VSS sky130_fd_pr__res_generic_po w=2 l=98\n.ends\n")
+    with pytest.raises(MeasureError):
+        jitter_total.read_operating_point(CASES / "jitter_total_op.txt", netlist)
+
+
+def test_extracted_names_group_by_cell():
+    # extraction renames every device, so the cell and the kind decide
+    assert jitter_total.group_of("r", "xiref.x41.rsky130_fd_pr__res_generic_po") == "timing_resistor"
+    assert jitter_total.group_of("m", "xiref.x3.msky130_fd_pr__nfet_03v3_nvt") == "iref_other"
+    assert jitter_total.group_of("m", "xtrim.x212.msky130_fd_pr__pfet_01v8_lvt") == "mirror"
+    assert jitter_total.group_of("m", "xdut.x5.msky130_fd_pr__pfet_01v8_lvt") == "fixture"

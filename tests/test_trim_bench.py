@@ -227,3 +227,8 @@ def test_settled_start_frequency_reads_only_after_start():
     frequency, _ = trim_bench.settled_start_frequency(time, volts, 1.8, start=5.0e-6)
     assert frequency == pytest.approx(1e6, rel=2e-3)
     assert trim_bench.settled_start_frequency(time, volts, 1.8, start=2.0e-6) is None
+
+
+def test_timing_resistor_pieces_default_to_the_schematic():
+    # the extracted fc_iref has no w= on its res_xhigh_po, so the schematic is read
+    assert trim_bench.timing_resistor_pieces() == [(1.41, 72.22), (1.41, 72.22)]
