@@ -23,3 +23,8 @@ CAPM = (89, 44)
 
 # LABELS
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+HVI = (75, 20)          # thick oxide
+HVNTM = (125, 20)
+LVID = (81, 60)         # native 3.3 V device
+URPM = (79, 20)         # res_xhigh_po implant
+HVTP = (78, 44)
