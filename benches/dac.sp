@@ -48,6 +48,8 @@ vramp ca 0 pwl(0 0 10u 0 10.1u {step} 12u {step} 12.1u {2 * step} 14u {2 * step}
 * (doc/failures.rst, false operating points of the timing resistor)
 .ic v(fb)=0 v(xiref.rsplit)=0 v(xiref.rx1)=0
 
+* KLU, for less CPU in the long staircase transient
+.options klu
 .control
 set num_threads=1
 

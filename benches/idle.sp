@@ -40,6 +40,8 @@ cload_split clk_split 0 200f
 .ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.rsplit)=0 v(xdut.xiref.rx1)=0
 .ic v(xsplit.run)=0 v(xsplit.q)=0 v(xsplit.fb)=0 v(xsplit.xiref.rsplit)=0 v(xsplit.xiref.rx1)=0
 
+* KLU, about a third less CPU than the default sparse solver on the whole circuit
+.options klu
 .control
 set num_threads=1
 * The ladder's decoupling charges through the ladder once its foot switch

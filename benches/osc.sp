@@ -24,6 +24,8 @@ cload clk 0 200f
 * RUN, Q and the timing resistor held at their EN-low values for the operating
 * point only (doc/failures.rst, false operating points of the timing resistor)
 .ic v(xdut.run)=0 v(xdut.q)=0 v(xdut.fb)=0 v(xdut.xiref.rsplit)=0 v(xdut.xiref.rx1)=0
+* KLU, about a third less CPU than the default sparse solver on the whole circuit
+.options klu
 .tran 1n 14u 0 2n
 
 .control

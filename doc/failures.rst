@@ -634,3 +634,25 @@ a start from EN rising, which cost a second transient each.
   settled voltages with ``.ic`` for the operating point only, and guides the
   other nodes. The same eight samples then needed no fallback (drift bench,
   signoff sim at commit d05be59).
+
+Timing resistor segments shortened by the grid
+----------------------------------------------
+
+The first drawn fc_iref extracted its series res_generic_po segments at
+l=95.32 against 95.325 in the schematic, and the via2 at FB's head lost its
+met3 enclosure in DRC.
+
+- Cause: each body was centred on y = 0, which put its ends at ±47.6625 um,
+  off the 5 nm grid. Snapping each end shortened the body and moved the head
+  contacts.
+- Fix: both ends of each body are placed on the grid, so the drawn length is
+  the schematic's exactly. The resistance row then reads 0.999986 of the
+  schematic network at all three corners (``signoff run`` on fc_iref).
+
+Narrow contacts on fc_iref's VDD tap
+------------------------------------
+
+The VDD tap rail of fc_iref took its height from an off-grid resistor length,
+and its mcons snapped to 0.165 um wide, under the 0.17 um of the rule.
+
+- Fix: the rail position is rounded to the grid before the contacts are cut.

@@ -142,16 +142,15 @@ vramp ca 0 pwl(0 0 {DAC_RAMP_START:g} 0 1 {{vdd / 3}} {DAC_STOP:g} {{vdd / 3 + 0
 def node_deck(vref, bias=None):
     """The timing node CA with its switches, the other bank and one comparator input, driven from 0 to VREF.
 
-    The trim mirror carries the PG diode, so it biases the reference here with
-    its output held apart from CA. The steering switch is held off with IOUT at VSS, so the charge of the IOUT
+    The PG diode lives in the trim mirror, which this fit leaves out, so a
+    104-unit diode of the same device sinks the reference current. The
+    steering switch is held off with IOUT at VSS, so the charge of the IOUT
     network stays out of the figure. Its channel, about 1 fF, is left out with it.
     """
     lines, hold, start = bias_lines(bias)
     ramp = f"pwl(0 0 {start:g} 0 {start + NODE_RAMP:g} {vref:.6f} {start + NODE_RAMP + NODE_HOLD:g} {vref:.6f})"
     return f"""{lines}
-{TRIM_PINS}
-xtrim vdd 0 en pg t0 t1 t2 t3 t4 t5 trim_out fc_trim
-vtrim_out trim_out 0 {{vdd / 6}}
+xdiode pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 mult=104 m=104 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp vdd 0 en ca vref pgc seta fc_comparator
 xloadp loadout seta vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xloadn loadout seta 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
