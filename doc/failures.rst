@@ -656,3 +656,58 @@ The VDD tap rail of fc_iref took its height from an off-grid resistor length,
 and its mcons snapped to 0.165 um wide, under the 0.17 um of the rule.
 
 - Fix: the rail position is rounded to the grid before the contacts are cut.
+
+Mirror bench ringing under the trapezoidal rule
+-----------------------------------------------
+
+The first run of the trim mirror's own bench read the IOUT current
+alternating between 1.6 and 5.6 uA from one time point to the next after EN
+rose, about the true 3.6 uA of code 0, so code 0 read low and a 4% step
+appeared.
+
+- Cause: trapezoidal integration rings on the stiff PG node, which carries
+  about 1 pF of wiring and the gates of 239 units.
+- Fix: the bench integrates with Gear, as the whole-circuit benches do. KLU
+  then cut the run with wire resistance from 386 s to 85 s of CPU with the
+  same figures.
+
+Mirror codes read before PG settled
+-----------------------------------
+
+With 1 us a code the mirror bench read its largest step at 0.995% against
+0.967%, because PG had not settled after the larger code changes. The bench
+holds each code for 2 us and reads 100 ns before its end.
+
+Floating diode drains in the drawn mirror
+-----------------------------------------
+
+LVS of the first drawn fc_trim found four diode units with floating drains:
+the PG line started above the drain stubs of the lowest row. It now starts at
+the stubs.
+
+First DRC of the mirror array
+-----------------------------
+
+- The array's PSDM covered the ring's bottom side and turned it into a p-tap.
+  The implant is now drawn per column.
+- No n-tap was within the 15 um latch-up reach (LU.3) of the inner units. An
+  n-tap column now runs beside every unit column.
+- The switch gate contacts sat 0.2 um from the strip against 0.235 um
+  (licon.9), and the logic rows broke the NSDM spacing. The contacts were moved
+  out and each logic row has one merged implant.
+
+A layout fault the mirror's own row could see
+---------------------------------------------
+
+The planted layout fault of the mirror has to move its DC current with the
+layout still clean in DRC and LVS, so the mirror's configuration extracts wire
+resistance. Two first choices moved nothing:
+
+- A unit source tied straight to the n-tap column: Magic gives tap diffusion
+  no resistance.
+- Every column's VDD line drawn on li: the largest step moved by 0.009%,
+  because the point-symmetric placement cancels a drop that every column shares.
+
+One column's VDD line on li breaks the balance between bit 5 and the lower
+bits, and trim_step reads 1.042 to 1.076% over the three corners
+(``trim_vdd_line_li``).
