@@ -711,3 +711,39 @@ resistance. Two first choices moved nothing:
 One column's VDD line on li breaks the balance between bit 5 and the lower
 bits, and trim_step reads 1.042 to 1.076% over the three corners
 (``trim_vdd_line_li``).
+
+Drawn dead time too long
+------------------------
+
+The first drawn fc_latch gave 4.2 ns of dead time at tt and 6.4 ns at
+slow_cold, over the 6 ns of the cell's own row.
+
+- Cause: the long-channel delay inverters drive their nodes weakly, so each
+  femtofarad of drain or track adds 0.1 to 0.2 ns, and the first layout had
+  long output drains and met3 tracks beside one another.
+- Fix: each gate's output riser sits outside its island, so the drains match
+  the schematic's, neighbouring gates connect in met1 along the gate-contact
+  row, and the delay tracks run nearest that row with no neighbours. The
+  delay inverters went from l=2 to l=1.8, which gives 3.5 ns at tt again
+  (``signoff run`` on fc_latch).
+
+Latch leakage with hvt on the obvious devices only
+--------------------------------------------------
+
+With hvt PMOS in the SR core and the RUN latch only, the latch still leaked
+605 nA at fast_hot with EN low.
+
+- Cause: the PAP and PBP NOR stacks each keep one series device off with EN
+  low (gates QB and RUNB), and a stack whose other devices are on leaks as
+  its one off device does: 146 and 460 nA.
+- Fix: hvt in both stacks as well. The latch then leaks 8.7 nA and the output
+  buffer 2.9 nA, and the whole circuit 487 nA, against 6.0 uA before (idle
+  bench at fast_hot with the latch, driver and ladder drawn).
+
+Dead-time bench settling with Q high
+------------------------------------
+
+The latch's own bench first read no dead time on the schematic: with EN low
+the RUN latch holds whatever Q gives it, and the operating point settled with
+Q high. The bench now holds Q and RUN low for the operating point, as the
+whole-circuit benches do.
