@@ -228,13 +228,6 @@ with them.
      - Severity
      - Fix or reason for none
      - Covered by
-   * - R4-1
-     - Once fc_iref is extracted, nothing may reach into it by an instance
-       name, and the ``.ic`` holds of the timing resistor name instances.
-     - blocks (next stage)
-     - fc_iref is still a schematic. The holds now name the resistor's nets
-       ``rsplit`` and ``rx1``, which the drawn cell must label.
-     - open until fc_iref is drawn, the next stage of the plan
    * - R4-5
      - A drift point cost about 100 s of CPU, 5,000 s for the 50 locked
        points, before any further extraction.
@@ -287,3 +280,100 @@ the trim removes; a current circulating in the parallel res_xhigh_po pair
 needs about 640 V on each body and cannot leave FB at VREF, so the FB check
 sees it; from the guided start PGC stays within 0.1 mV, and four periods read
 within 0.007% of a 19-period mean.
+
+Every block drawn
+-----------------
+
+A sixth reading, of the plan to draw the remaining leaves, and a reading of
+the charge-noise bench against it, added the cases marked R6; the cases of R4
+that this stage builds are kept with them. R4-3 and R4-4 apply to the macro
+and its pin-level view, the next stage of the plan, and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R4-1
+     - Once fc_iref is extracted, nothing may reach into it by an instance
+       name; the trim bench read the res_xhigh_po sizes from the simulated
+       netlist, and with the PG diode in the mirror cell the bias, loop and
+       C_node decks had nothing sourcing PG.
+     - blocks
+     - fc_iref labels ``rsplit``, ``rx1`` and ``pass_drain`` in its layout and
+       every hold names those nets. The trim and drift benches read the
+       resistor pieces from ``spice/fc_iref.spice``. The bias and loop benches
+       load the drawn mirror cell on PG (the loop bench's replica fc_iref gets
+       a 104-unit diode of its own), and the C_node fit sinks the reference
+       current in a 104-unit diode.
+     - bias, loop, trim, charge_noise and model at slow_cold with fc_iref,
+       fc_ota and fc_trim extracted (RUN_SC); ``tests/test_trim_bench.py``
+   * - R4-2
+     - The two circuit faults patched schematics, which a drawn cell no
+       longer simulates.
+     - blocks CI
+     - ``layout/fc_trim.py`` places its units from ``group_units()`` in
+       ``scripts/gen_trim.py``, which also writes the netlist, and
+       ``layout/fc_iref.py`` reads its segment table from
+       ``spice/fc_iref.spice``. ``trim_group_count`` patches ``group_units()``.
+     - both circuit faults in the clean-clone run, with LVS clean
+   * - R4-3
+     - The top netlist keeps ideal wire-load capacitors, which LVS of a drawn
+       macro refuses.
+     - blocks the macro
+     - Applies to the macro. The loads stay in the top netlist, which no
+       configuration of kind analog reads.
+     - open until the macro is drawn
+   * - R4-4
+     - A pin-level view fitted at tt misses slow_cold and fast_hot by 24 to
+       30%, and dropping CLK as soon as EN falls makes a runt.
+     - blocks the view's row
+     - Applies to the pin-level view of the macro stage.
+     - open until the view is built
+   * - R6-1
+     - The charge-noise bench grouped its sources by device names inside
+       fc_iref, fc_trim and fc_ota and read the res_xhigh_po current from a
+       device; once extracted, the resistor group read zero and its own check
+       stopped total_jitter.
+     - blocks a project row
+     - ``measure/jitter_total.py`` groups by cell (ota, iref, mirror, ladder,
+       switches) and tells the timing resistor from the rest of fc_iref by
+       device kind. The chain current is read by a 0 V source on fc_iref's PG
+       pin, and the res_xhigh_po share from the labelled nets FB, rsplit and
+       rx1 with the segment table of the schematic. The device split of the
+       earlier runs stays in the README as a schematic record.
+     - charge_noise at the three corners in the clean-clone run;
+       ``tests/test_jitter_total.py``
+   * - R6-2
+     - A fault copy keeps its ``build/``, so an unpatched GDS would be
+       simulated and neither circuit fault caught.
+     - blocks CI
+     - Each circuit fault's ``build`` redraws its cell
+       (``make netlists layout CELLS=fc_trim``, ``make layout CELLS=fc_iref``).
+     - both circuit faults in the clean-clone run
+   * - R6-3
+     - A hold on a node that a layout lost is only a warning in ngspice, so
+       the command benches could run without the hold that keeps the timing
+       resistor off its false branch.
+     - silent loss of a guard
+     - ``scripts/spice_session.py`` counts "IC on non-existent node" and
+       "Nodeset on non-existent node" as errors.
+     - ``tests/test_spice_session.py``
+   * - R6-4
+     - The model's fit decks type their own wire loads, which a macro
+       extraction would not update.
+     - blocks a locked row once the macro is drawn
+     - Applies to the macro stage.
+     - open until the macro is drawn
+   * - R6-5
+     - Drawing turns every multiplied unit into a device of its own, and CI
+       must stay under 10,000 s of CPU.
+     - blocks the CI budget
+     - Timed after the mirror was drawn (RUN_TIME). The plain whole-circuit
+       and dac transients now use KLU, which took a third off the osc run,
+       and the C_node fit uses a one-instance diode in place of the mirror.
+     - per-bench CPU of the clean-clone run, in the README

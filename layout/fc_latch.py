@@ -260,8 +260,8 @@ GATES = [
     inverter("SETB", "SBN", 0.84, 0.42),
 
     # SR CORE
-    nand(["QB", "SBN"], "Q", ["nq"], 0.84, 0.84, hvt=True),
-    nand(["RUNL", "Q", "SAN"], "QB", ["nqb2", "nqb1"], 0.84, 1.26, hvt=True),
+    nand(["QB", "SBN"], "Q", ["nq"], 0.84, 0.84),
+    nand(["RUNL", "Q", "SAN"], "QB", ["nqb2", "nqb1"], 0.84, 1.26),
 
     # RUN LATCH
     inverter("Q", "QN", 0.84, 0.42),

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -19,11 +20,11 @@ POINTS_PER_DECADE = 100_000
 # devices afresh, so sources are grouped by cell, and the timing resistor is
 # told from the rest of fc_iref by its kind, the only resistors there.
 CELLS = (
-    ("ota", "xota."),
-    ("iref_other", "xiref."),
-    ("mirror", "xtrim."),
-    ("ladder", "xladder_bias."),
-    ("switches", "xswitches."),
+    ("ota", "xota.", "fc_ota"),
+    ("iref_other", "xiref.", "fc_iref"),
+    ("mirror", "xtrim.", "fc_trim"),
+    ("ladder", "xladder_bias.", "fc_ladder"),
+    ("switches", "xswitches.", "fc_switches"),
 )
 CHARGE_PATH = ("ota", "timing_resistor", "iref_other", "mirror", "ladder", "switches")
 OP_VECTORS = ("iout_a", "vref_volts", "fb_volts", "split_volts", "middle_volts", "chain_a", "ramp_s", "period_s")
@@ -31,6 +32,13 @@ FC_IREF = Path(__file__).resolve().parent.parent / "spice" / "fc_iref.spice"
 
 
 # FILES
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    return path.read_text()
+
 
 def read_raw(path):
     """Real vectors of an ngspice raw file, ASCII or binary, by name, read with spicelib."""
@@ -129,7 +137,7 @@ def device_densities(vectors):
 def group_of(kind, path):
     if kind == "r" and path.startswith("xiref."):
         return "timing_resistor"
-    for group, prefix in CELLS:
+    for group, prefix, _ in CELLS:
         if path.startswith(prefix):
             return group
     return "fixture"
@@ -142,9 +150,27 @@ def group_powers(devices, length):
     return powers
 
 
-def silent_resistors(devices):
+def shorted_resistors(netlist_text):
+    """Paths of the resistors in the charge path's cells whose two ends are one net.
+
+    A drawn cell keeps dummy segments with both ends on one net. Their noise
+    current circulates in the short and reaches no node, so they read silent.
+    """
+    shorted = set()
+    for _, prefix, cell in CELLS:
+        found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", netlist_text)
+        if not found:
+            raise MeasureError(f"the cells netlist has no {cell}")
+        for name, first, second in re.findall(r"(?im)^(x\S+)\s+(\S+)\s+(\S+)\s.*__res_\w+", found[0]):
+            if first.lower() == second.lower():
+                shorted.add(f"{prefix}{name.lower()}.")
+    return shorted
+
+
+def silent_resistors(devices, shorted=frozenset()):
     return [path for (kind, path), density in devices.items()
-            if kind == "r" and group_of(kind, path) in CHARGE_PATH and np.max(density) <= 0]
+            if kind == "r" and group_of(kind, path) in CHARGE_PATH and np.max(density) <= 0
+            and not path.startswith(tuple(shorted))]
 
 
 # INTEGRALS
@@ -200,7 +226,7 @@ def wander_ppm(frequency, power, level, band=WANDER_BAND):
 
 # FIGURES
 
-def measure(noise_vectors, op, comparator, temperature):
+def measure(noise_vectors, op, comparator, temperature, shorted=frozenset()):
     frequency = noise_vectors.get("frequency")
     if frequency is None or "onoise_spectrum" not in noise_vectors or "inoise_spectrum" not in noise_vectors:
         raise MeasureError("charge noise file lacks frequency, onoise_spectrum or inoise_spectrum")
@@ -211,7 +237,7 @@ def measure(noise_vectors, op, comparator, temperature):
     powers = group_powers(devices, len(frequency))
     if not np.allclose(sum(powers.values()), total, rtol=1e-3):
         raise MeasureError("device densities do not add up to the output density")
-    silent = silent_resistors(devices)
+    silent = silent_resistors(devices, shorted)
     if silent:
         raise MeasureError(f"resistors without noise: {', '.join(silent)}")
 
@@ -273,6 +299,7 @@ def main(argv=None):
     parser.add_argument("charge_noise", help="raw file of the charging-current noise")
     parser.add_argument("operating_point", help="raw file of the operating point")
     parser.add_argument("comparator_noise", help="wrdata file of the comparator's input-referred noise")
+    parser.add_argument("cells", help="netlist of the cells as simulated")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -286,6 +313,7 @@ def main(argv=None):
             read_operating_point(folder / arguments.operating_point),
             read_spectrum(folder / arguments.comparator_noise),
             temperature,
+            shorted_resistors(read_text(folder / arguments.cells)),
         )
     except MeasureError as error:
         print(f"measure.jitter_total: {error}", file=sys.stderr)

@@ -7,7 +7,10 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["fc_comparator", "fc_switches", "fc_caps"]
+sys.path.insert(0, str(ROOT))
+
+from layout.draw import CELLS  # noqa: E402
+
 SIZE = 640  # pixels a side
 
 

@@ -7,10 +7,12 @@
 * its flip. Started with the phase, the discharge ended the set pulse before
 * QB fell in one mismatch sample at 125 C and 1.62 V, and the latch fell back.
 *
-* The SR core, the RUN latch and driver, the PAP and PBP gates and the phase
-* outputs use hvt PMOS, because with EN low most of them are off at VGS = 0
-* and a pfet_01v8 of l=0.15 leaks about 220 nA/um at ff and 125 C, against
-* 1.2 nA/um for the hvt device.
+* The RUN latch and driver, the PAP and PBP gates and the phase outputs use
+* hvt PMOS, because with EN low most of them are off at VGS = 0 and a
+* pfet_01v8 of l=0.15 leaks about 220 nA/um at ff and 125 C, against
+* 1.2 nA/um for the hvt device. The SR core keeps standard PMOS: Q and QB
+* rising are in the loop delay, and hvt there added 2.3 ns to it at ss,
+* -40 C and 1.62 V. Its two Q pull-ups leak about 370 nA at ff and 125 C.
 
 * SET INPUT INVERTERS
 XMsap SAN SETA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -21,13 +23,13 @@ XMsbn SBN SETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * SR CORE
 * Q = NAND(SBN, QB) and QB = NAND(SAN, Q, RUNL). RUNL low forces QB high and
 * so Q low, which gives the latch a defined state before the first edge.
-XMq1p Q SBN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMq2p Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMq1p Q SBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMq2p Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMq1n Q SBN nq VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series
 XMq2n nq QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMqb1p QB SAN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMqb2p QB Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMqb3p QB RUNL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMqb1p QB SAN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMqb2p QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMqb3p QB RUNL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMqb1n QB SAN nqb1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ three in series
 XMqb2n nqb1 Q nqb2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMqb3n nqb2 RUNL VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1

@@ -33,6 +33,9 @@ def timing_chain(frequency, chain, body):
     return {"onoise_r.xiref.xrg0.rsky130_fd_pr__res_generic_po": np.full_like(frequency, density)}
 
 
+CELLS_NETLIST = "".join(f".subckt {cell} A B\n.ends {cell}\n" for cell in
+                        ("fc_ota", "fc_iref", "fc_trim", "fc_ladder", "fc_switches"))
+
 OP = {"iout_a": CURRENT, "vref_volts": 0.6, "timing_r_ohm": 113.6e3, "xhigh_body_ohm": 32.4e3,
       "ramp_s": RAMP, "period_s": PERIOD}
 
@@ -163,7 +166,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     np.savetxt(tmp_path / "comparator.txt", np.column_stack([FREQUENCY, np.full_like(FREQUENCY, 40e-9)]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    assert jitter_total.main(["charge.raw", "op.raw", "comparator.txt"]) == 0
+    (tmp_path / "cells.spice").write_text(CELLS_NETLIST)
+    assert jitter_total.main(["charge.raw", "op.raw", "comparator.txt", "cells.spice"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["total_jitter_pct"]) > float(figures["current_jitter_pct"]) > 0
     assert float(figures["wander_ppm"]) > float(figures["wander_current_ppm"]) > 0
@@ -172,13 +176,13 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 def test_missing_files_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    assert jitter_total.main(["charge.raw", "op.raw", "comparator.txt"]) == 1
+    assert jitter_total.main(["charge.raw", "op.raw", "comparator.txt", "cells.spice"]) == 1
 
 
 def test_missing_temperature_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    assert jitter_total.main(["charge.raw", "op.raw", "comparator.txt"]) == 1
+    assert jitter_total.main(["charge.raw", "op.raw", "comparator.txt", "cells.spice"]) == 1
 
 
 @pytest.mark.parametrize("case", ["jitter_total_garbled.txt", "jitter_total_short.txt"])
@@ -253,3 +257,27 @@ def test_extracted_names_group_by_cell():
     assert jitter_total.group_of("m", "xiref.x3.msky130_fd_pr__nfet_03v3_nvt") == "iref_other"
     assert jitter_total.group_of("m", "xtrim.x212.msky130_fd_pr__pfet_01v8_lvt") == "mirror"
     assert jitter_total.group_of("m", "xdut.x5.msky130_fd_pr__pfet_01v8_lvt") == "fixture"
+
+
+# SHORTED DUMMIES
+
+def test_shorted_dummy_segments_are_not_silent_resistors():
+    netlist = CELLS_NETLIST.replace(
+        ".subckt fc_iref A B\n",
+        ".subckt fc_iref A B\nX69 VSS VSS sky130_fd_pr__res_generic_po w=2 l=95.325\n"
+        "X70 FB rt1 sky130_fd_pr__res_generic_po w=2 l=95.325\nX71 VSS VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1\n")
+    shorted = jitter_total.shorted_resistors(netlist)
+    assert shorted == {"xiref.x69."}
+    devices = {("r", "xiref.x69.rsky130_fd_pr__res_generic_po"): np.zeros(3),
+               ("r", "xiref.x70.rsky130_fd_pr__res_generic_po"): np.zeros(3)}
+    assert jitter_total.silent_resistors(devices, shorted) == ["xiref.x70.rsky130_fd_pr__res_generic_po"]
+
+
+def test_cells_netlist_without_a_cell_fails():
+    with pytest.raises(MeasureError, match="fc_trim"):
+        jitter_total.shorted_resistors(CELLS_NETLIST.replace("fc_trim", "fc_other"))
+
+
+def test_missing_cells_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        jitter_total.read_text(tmp_path / "cells.spice")
