@@ -747,3 +747,61 @@ The latch's own bench first read no dead time on the schematic: with EN low
 the RUN latch holds whatever Q gives it, and the operating point settled with
 Q high. The bench now holds Q and RUN low for the operating point, as the
 whole-circuit benches do.
+
+Comparator bias cell ringing in its own bench
+---------------------------------------------
+
+Under the trapezoidal rule the supply current of fc_cbias rang by 1% from one
+time point to the next long after PGC had settled, and the cell's start-up
+bench read 9.65 us at ss, 125 C, 1.62 V with high R. The bench integrates
+with Gear, and then reads 3.40 us.
+
+PGC coupled into NG in the drawn comparator bias
+------------------------------------------------
+
+The first drawn fc_cbias ran its NG drain tracks in met1 over the PGC gates
+of the unit array, which coupled 138 fF from PGC to NG. The cell's own
+start-up bench went from 3.35 us on the schematic to 4.00 us extracted, and
+3.51 us with those capacitors removed. The NG tracks moved to met3, which
+leaves 49.5 fF and reads 3.72 us.
+
+Gate contacts too close to p-diffusion in the bias array
+--------------------------------------------------------
+
+Magic flagged licon.9 with psdm.5a on 402 gate contacts of the fc_cbias unit
+array, placed 0.215 um from the diffusion against 0.235 um. They were moved to
+0.35 um.
+
+Comparator bias start-up at 125 C and 1.62 V
+--------------------------------------------
+
+fc_cbias settled to 1% in 5.26 us at ff and 5.20 us at ss, both at 125 C and
+1.62 V, over the 5 us of comparator_bias_startup, and the drawn cell settled
+slower in the oscillator than its schematic (4.74 against 3.79 us at tt with
+the l=6 detector). Four changes were tried on the whole-circuit cbias bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run on
+     - Result
+   * - detector l=6 to 10
+     - schematic
+     - 4.87 and 4.78 us at the two crossings
+   * - detector l=16
+     - schematic, then extracted
+     - 4.43 us worst on the schematic (tt, overshoot), 4.82 us at tt and
+       4.98 us at ff, 125 C, 1.62 V extracted, too close
+   * - detector l=16, injector l=4 to 6
+     - schematic
+     - 5.48 and 5.54 us at 125 C, worse
+   * - detector l=12 (kept)
+     - extracted
+     - 4.20 and 3.94 us at the crossings, 4.68 us at tt, 4.27 us at
+       slow_cold, 3.67 us at fast_hot
+
+The settled current is unchanged (5.807 uA at tt) and the extracted
+comparator's delay at fast_hot is 17.0 ns against its 22 ns row. The margin
+at tt is 0.32 us; moving the NG tracks from met3 to met4 would take most of
+the remaining 49.5 fF off NG.
