@@ -805,3 +805,43 @@ The settled current is unchanged (5.807 uA at tt) and the extracted
 comparator's delay at fast_hot is 17.0 ns against its 22 ns row. The margin
 at tt is 0.32 us; moving the NG tracks from met3 to met4 would take most of
 the remaining 49.5 fF off NG.
+
+Loop delay of the fit read 2.5 ns short at slow_cold
+----------------------------------------------------
+
+With the latch drawn, the model bench's delay fit read t_d = 17.87 ns at
+slow_cold and 1.62 V, against 15.43 ns before and the 16.5 ns top of
+loop_delay_window. The drawn latch adds only 0.33 to 0.38 ns to the path
+from the crossing to the steering phase's fall, so the fit's delay deck was
+run again outside the bench with the edges resolved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Largest step 2 ns (as the fit)
+     - 2 ns with trtol=1
+     - 0.25 ns
+   * - before the latch was drawn
+     - 15.90 ns
+     - 18.34 ns
+     - 18.41 ns
+   * - latch drawn
+     - 18.46 ns
+     - 18.67 ns
+     - 18.74 ns
+
+- Cause: at the fit's 2 ns largest step and the default truncation tolerance,
+  the latch's edges are not resolved. The crossing to the SETB rise reads
+  within 0.2 ns of the fine-step value, but the SETB rise to the phase's fall
+  comes out anywhere from below zero to 1.2 ns, so the fit's t_d moves by
+  about 2.5 ns with the placement of the time steps, and a change anywhere in
+  the deck can move it by a nanosecond either way.
+- The loop delay at slow_cold and 1.62 V is about 18.4 ns with the edges
+  resolved, and was so before the latch was drawn. loop_delay_window was met
+  there only because the fit under-read it.
+- Not fixed in this step: ``.options trtol=1`` in the delay fit reads within
+  0.1 ns of the 0.25 ns step and costs about 3.4 s more a fit, some 600 s of
+  CPU over a CI run, and the window would then be missed at slow_cold by
+  about 2 ns. The fit, the window and the comparator's delay at the cold
+  corner are listed in ``signoff/pending``.

@@ -1,8 +1,7 @@
 import re
 from pathlib import Path
 
-from layout.sheet import Sheet
-from layout.fc_iref import Channel, crossings
+from layout.sheet import Channel, Sheet, crossings
 from layout.layers import (DIFF, LI, LICON, LVTN, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, POLY_RES, PSDM,
                            RPM)
 

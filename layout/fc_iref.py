@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from layout.sheet import Sheet
+from layout.sheet import Channel, Rail, Sheet, crossings
 from layout.layers import (HVI, HVNTM, LI, LICON, LVID, LVTN, MCON, MET1, MET2, MET3, NPC, NWELL, POLY, POLY_RES,
                            PSDM, URPM)
 from scripts.size_timing_resistor import netlist_network
@@ -16,61 +16,10 @@ XHIGH_HEAD = 2.08       # the kit's contact head of a res_xhigh_po segment
 RAIL_CLEARANCE = 1.2    # head end to the VSS rail
 
 # DEVICE ROWS
-TRACK_PITCH = 0.7
 SHORT_GAP = 0.9         # source/drain length, so every pin gets its own stub
 NATIVE_GAP = 0.5
 DEVICE_SPACE = 1.5
 NATIVE_MARGIN = 2.5     # thick-oxide device to its neighbours
-
-
-# ROWS AND CHANNELS
-# Every gate and every source or drain gets a met1 stub to its net's met2
-# track in the channel that the gate heads face. Sources and drains on a
-# row's supply go the other way, to the tap rail behind the row.
-
-class Channel:
-    def __init__(self, sheet, nets, top, pitch=TRACK_PITCH):
-        self.sheet = sheet
-        self.y = {net: top - index * pitch for index, net in enumerate(nets)}
-        self.span = {}
-        self.stubs = []
-
-    def reach(self, net, x):
-        low, high = self.span.get(net, (x, x))
-        self.span[net] = (min(low, x), max(high, x))
-
-    def drop(self, net, x, y):
-        track = self.y[net]
-        self.sheet.m1(x, min(y, track), max(y, track))
-        self.sheet.via1(x, track)
-        self.reach(net, x)
-        self.stubs.append((net, x, min(y, track), max(y, track)))
-
-    def close(self):
-        for net, (low, high) in self.span.items():
-            self.sheet.m2(self.y[net], low, high)
-
-
-def crossings(stubs, pitch=0.5):
-    """Stubs of different nets that would touch; empty when the channel is clean."""
-    found = []
-    for index, (net, x, low, high) in enumerate(stubs):
-        for other, x_other, low_other, high_other in stubs[index + 1:]:
-            if net != other and abs(x - x_other) < pitch and low < high_other + 0.2 and low_other < high + 0.2:
-                found.append((net, other, round(x, 3)))
-    return found
-
-
-class Rail:
-    """Tap strip with met1 on top; stubs from the row end on its met1."""
-
-    def __init__(self, sheet, x1, x2, y, kind):
-        self.y = y + 0.205
-        sheet.tap(x1, y, x2, y + 0.41, kind)
-        sheet.horizontal(MET1, self.y, x1, x2, 0.29)
-        count = int((x2 - x1 - 0.6) // 1.5)
-        for index in range(count + 1):
-            sheet.mcon(x1 + 0.3 + index * 1.5, self.y)
 
 
 def strip(sheet, channel, x0, y0, w, l, gates, sds, kind, face, rail=None, gap=SHORT_GAP, flavor=None):

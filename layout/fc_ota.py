@@ -1,5 +1,5 @@
-from layout.sheet import Sheet
-from layout.fc_iref import Channel, Rail, crossings, strip
+from layout.sheet import Channel, Rail, Sheet, crossings
+from layout.fc_iref import strip
 from layout.layers import CAPM, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, NWELL, POLY, POLY_RES, PSDM, RPM, VIA3
 
 # ROWS

@@ -130,3 +130,53 @@ class Sheet:
         self.tap(x1, y2 - 0.41, x2, y2, kind)
         self.tap(x1, y1 + 0.41, x1 + 0.41, y2 - 0.41, kind)
         self.tap(x2 - 0.41, y1 + 0.41, x2, y2 - 0.41, kind)
+
+
+# ROWS AND CHANNELS
+# Every gate and every source or drain gets a met1 stub to its net's met2
+# track in the channel that the gate heads face. Sources and drains on a
+# row's supply go the other way, to the tap rail behind the row.
+
+class Channel:
+    def __init__(self, sheet, nets, top, pitch=0.7):
+        self.sheet = sheet
+        self.y = {net: top - index * pitch for index, net in enumerate(nets)}
+        self.span = {}
+        self.stubs = []
+
+    def reach(self, net, x):
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def drop(self, net, x, y):
+        track = self.y[net]
+        self.sheet.m1(x, min(y, track), max(y, track))
+        self.sheet.via1(x, track)
+        self.reach(net, x)
+        self.stubs.append((net, x, min(y, track), max(y, track)))
+
+    def close(self):
+        for net, (low, high) in self.span.items():
+            self.sheet.m2(self.y[net], low, high)
+
+
+def crossings(stubs, pitch=0.5):
+    """Stubs of different nets that would touch; empty when the channel is clean."""
+    found = []
+    for index, (net, x, low, high) in enumerate(stubs):
+        for other, x_other, low_other, high_other in stubs[index + 1:]:
+            if net != other and abs(x - x_other) < pitch and low < high_other + 0.2 and low_other < high + 0.2:
+                found.append((net, other, round(x, 3)))
+    return found
+
+
+class Rail:
+    """Tap strip with met1 on top; stubs from the row end on its met1."""
+
+    def __init__(self, sheet, x1, x2, y, kind):
+        self.y = y + 0.205
+        sheet.tap(x1, y, x2, y + 0.41, kind)
+        sheet.horizontal(MET1, self.y, x1, x2, 0.29)
+        count = int((x2 - x1 - 0.6) // 1.5)
+        for index in range(count + 1):
+            sheet.mcon(x1 + 0.3 + index * 1.5, self.y)

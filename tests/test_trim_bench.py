@@ -191,7 +191,7 @@ def test_settled_start_frequency_skips_the_first_period():
     time, volts = _clock(periods)
     frequency, last_rise = trim_bench.settled_start_frequency(time, volts, 1.8)
     assert frequency == pytest.approx(1e6, rel=2e-3)
-    assert last_rise == pytest.approx(0.2e-6 + 1.5e-6 + 4e-6, abs=2e-9)
+    assert last_rise == pytest.approx(0.2e-6 + 1.5e-6 + trim_bench.MEASURED_CYCLES * 1e-6, abs=2e-9)
 
 
 def test_settled_start_frequency_is_the_mean_period():
@@ -209,7 +209,8 @@ def test_settled_start_frequency_rejects_a_drifting_clock_either_way():
 
 
 def test_settled_start_frequency_needs_every_period():
-    time, volts = _clock([1.0e-6] * 4)
+    # one period short of the first and the measured ones
+    time, volts = _clock([1.0e-6] * trim_bench.MEASURED_CYCLES)
     assert trim_bench.settled_start_frequency(time, volts, 1.8) is None
 
 
