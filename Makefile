@@ -40,8 +40,21 @@ osc: layout
 pytest:
 	python3 -m pytest -q
 
+# The cells' configurations run side by side, the mirror's first because it
+# takes longest, each into its own log, and the whole circuit's after them on
+# every core.
+CELL_CONFIGS := signoff/fc_trim.toml $(filter-out signoff/feldspar_clock.toml signoff/fc_trim.toml,$(CONFIGS))
+CELL_JOBS ?= 4
+
 signoff:
-	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@$(MAKE) --no-print-directory -j$(CELL_JOBS) $(CELL_CONFIGS:signoff/%.toml=signoff-cell-%); status=$$?; \
+	for config in $(CELL_CONFIGS); do name=$$(basename $$config .toml); echo "== $$config"; cat build/logs/$$name.log; done; \
+	test $$status -eq 0
+	@echo "== signoff/feldspar_clock.toml"; signoff run signoff/feldspar_clock.toml
+
+signoff-cell-%:
+	@signoff run signoff/$*.toml > build/logs/$*.log 2>&1
 
 test: pytest layout model signoff
 

@@ -845,3 +845,18 @@ run again outside the bench with the edges resolved:
   CPU over a CI run, and the window would then be missed at slow_cold by
   about 2 ns. The fit, the window and the comparator's delay at the cold
   corner are listed in ``signoff/pending``.
+
+Whole-circuit transients slowed by the drawn mirror
+---------------------------------------------------
+
+With every cell drawn, one osc transient took 206 s of CPU against 124 s
+with every cell a schematic (four runs side by side on this machine), and the
+drawn mirror alone held 651 MOSFETs: 80 dummies, 104 diode units, 135 output
+units and a steering and a dump switch for each output unit, 270 in all.
+
+- Fix: each trim group (the fixed units and each bit) steers its units'
+  common drain node through one switch pair whose width is the unit count
+  times 0.42 um, so every unit still sees the same drain voltage. The drawn
+  mirror now extracts 403 MOSFETs, IOUT sees seven switch drains instead of
+  135, and the dac bench reads the same span (1.875) and steps (0.963 to
+  0.967%) at tt.

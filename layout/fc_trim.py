@@ -6,48 +6,49 @@ from scripts.gen_trim import DIODE_UNITS, SWITCH_L, SWITCH_W, UNIT_L, UNIT_W, gr
 
 # ARRAY
 COLUMNS = 9             # unit columns between the dummy columns
-PITCH_X = 10.7          # one unit, its drain, its switch strip and an n-tap column
-PITCH_Y = 3.4           # one unit row and the strip's ends above and below it
+PITCH_X = 10.3          # one unit and an n-tap column
+PITCH_Y = 3.4           # one unit row and the gate contacts between rows
 SOURCE = 0.4            # source length left of the gate
-DRAIN = 0.8             # drain length right of the gate, the strip at its right end
+DRAIN = 0.8             # drain length right of the gate
 MARGIN = 0.7            # array content to the tap ring
 
 # UNIT TILE
-# Offsets from the unit's lower left corner. The strip is IOUT, the steering
-# gate, the unit's drain, the dump gate and VSS from top to bottom.
+# Offsets from the unit's lower left corner
 GATE_X = SOURCE
 DRAIN_X = SOURCE + UNIT_L
 DIFF_RIGHT = DRAIN_X + DRAIN
-STRIP_X = DIFF_RIGHT - SWITCH_W
-CONTACT_X = (STRIP_X + DIFF_RIGHT) / 2
-PAD_X = DIFF_RIGHT + 0.33           # switch gate contacts, right of the strip
-STEER_Y = UNIT_W + 0.175 + SWITCH_L / 2
-DUMP_Y = -0.175 - SWITCH_L / 2
-IOUT_Y = UNIT_W + 0.83
-VSS_Y = -0.83
-STRIP_BOTTOM = -1.0
-STRIP_TOP = UNIT_W + 1.0
+GATE_Y = UNIT_W + 0.35   # PG contact above the unit
 PG_X = 1.0              # PG contact on the gate, and the column's PG line
 VDD_X = SOURCE / 2      # sources, and the column's VDD line
 POLY_TOP = UNIT_W + 0.6
 POLY_BOTTOM = -0.2
 
 # TRACKS
-# Every column carries met3 tracks for IOUT, VSS and the gate nets of the groups
-# it holds; met1 stubs from each strip meet them.
+# Every column carries one met3 track for the summing node of each group it
+# holds, and a met1 stub from each unit's drain meets it.
 TRACK_X0 = 1.7
 TRACK_PITCH = 0.65
-TRACK_ROOM = 10         # tracks that fit left of the strip
+TRACK_ROOM = 10         # tracks that fit left of the drain
 
 # CHANNEL
 # Buses run in met2 above the array, with the logic's PMOS row over them and its
 # NMOS row under them. Array tracks reach them in met3, logic terminals in met1.
 BITS = 6
 BUS_PITCH = 0.55
-LEVELS = ["VSS", "IOUT", "PG", "ENB"] + [f"{kind}{bit}b" for bit in range(BITS) for kind in "sx"] + ["EN", "TRIM", "t", "VDD"]
+SUMS = [f"dg_{name}" for name in group_units()]
+LEVELS = (["VSS", "IOUT", "PG"] + SUMS + ["ENB"] + [f"{kind}{bit}b" for bit in range(BITS) for kind in "sx"]
+          + ["EN", "TRIM", "t", "VDD"])
 LOGIC_X = -9.0
 LOGIC_GAP = 0.8         # source/drain length of the logic devices
 BIT_PITCH = 14.0
+
+# GROUP SWITCHES
+# One steering and one dump switch a group, right of the logic in the PMOS row.
+# Both share the group's drain contacts, so a group is one diffusion of
+# fingers in the order IOUT, steer, sum, dump, VSS, dump, sum, steer, IOUT.
+FINGER_UNITS = 18       # most units a finger carries, 7.56 um
+SWITCH_GAP = 0.55       # source/drain length, room for a gate line beside each contact
+SWITCH_SPACE = 1.0      # diffusion to diffusion, clear of the lvtn spacing
 
 
 # PLACEMENT
@@ -158,14 +159,9 @@ def tile_origin(column, row):
 
 
 def tracks_of(placed, column, rows):
-    """Track slot of each net that the column's output units need."""
-    names = {placed[column, row] for row in range(rows)} - {"d", "fill"}
-    nets = ["IOUT", "VSS"] if names else []
-    if "f" in names:
-        nets.append("ENB")
-    for bit in range(BITS):
-        if f"b{bit}" in names:
-            nets += [f"s{bit}b", f"x{bit}b"]
+    """Track slot of the summing node of each group in the column."""
+    names = {placed[column, row] for row in range(rows)}
+    nets = [f"dg_{name}" for name in group_units() if name in names]
     if len(nets) > TRACK_ROOM:
         raise ValueError(f"column {column} needs {len(nets)} tracks")
     return {net: TRACK_X0 + index * TRACK_PITCH for index, net in enumerate(nets)}
@@ -178,8 +174,13 @@ def gate_nets(name):
     return f"s{bit}b", f"x{bit}b"
 
 
+def switch_fingers(units):
+    """Fewest fingers of equal width that carry the group's units."""
+    return next(count for count in range(1, units + 1) if units % count == 0 and units // count <= FINGER_UNITS)
+
+
 def array(sheet, columns, rows, placed):
-    """Units, dummies, strips and the column tracks; returns the ring's top edge."""
+    """Units, dummies and the column tracks; returns the ring's top edge."""
     grid = {}
     for column in range(-1, columns + 1):
         for row in range(-1, rows + 1):
@@ -218,7 +219,7 @@ def array(sheet, columns, rows, placed):
     for column in range(-1, columns + 1):
         x, _ = tile_origin(column, 0)
         sheet.box(PSDM, x - 0.15, low, x + DIFF_RIGHT + 0.15, high)
-        sheet.box(LVTN, x - 0.15, low, x + PAD_X - 0.1, high)
+        sheet.box(LVTN, x - 0.15, low, x + DIFF_RIGHT + 0.23, high)
         if column >= 0:
             sheet.tap(x - 0.71, ring[1] + 0.41, x - 0.3, ring[3] - 0.41, "n")
     sheet.ring(*ring, "n")
@@ -237,7 +238,8 @@ def array(sheet, columns, rows, placed):
         if units:
             sheet.vertical(MET2, x + PG_X, units[0] * PITCH_Y + UNIT_W / 2 - 0.16, strap + 0.6, 0.2)
 
-    # OUTPUT TRACKS
+    # SUMMING TRACKS
+    drain = DRAIN_X + DRAIN / 2
     for column in range(columns):
         x, _ = tile_origin(column, 0)
         slots = tracks_of(placed, column, rows)
@@ -246,26 +248,20 @@ def array(sheet, columns, rows, placed):
             name = grid[column, row]
             if name in ("d", "dummy"):
                 continue
-            steer, dump = gate_nets(name)
-            y = row * PITCH_Y
-            for net, level, start in (("IOUT", IOUT_Y, CONTACT_X), ("VSS", VSS_Y, CONTACT_X),
-                                      (steer, STEER_Y, PAD_X), (dump, DUMP_Y, PAD_X)):
-                if net == "VDD":
-                    continue
-                target = x + slots[net]
-                sheet.horizontal(MET1, y + level, target, x + start, 0.17)
-                sheet.via1(target, y + level)
-                sheet.via2(target, y + level)
-                lowest.setdefault(net, y + level)
+            net = f"dg_{name}"
+            target, y = x + slots[net], row * PITCH_Y + UNIT_W / 2
+            sheet.horizontal(MET1, y, target, x + drain, 0.17)
+            sheet.via1(target, y)
+            sheet.via2(target, y)
+            lowest.setdefault(net, y)
         for net, low in lowest.items():
             sheet.vertical(MET3, x + slots[net], low - 0.165, strap + 1.0, 0.3)
     return ring[3], strap
 
 
 def unit(sheet, x, y, name):
-    """One unit tile: the w x l device, with its switch strip if it is an output unit."""
+    """One unit tile: the w x l device and its drain contact."""
     sheet.box(DIFF, x, y, x + DIFF_RIGHT, y + UNIT_W)
-    output = name not in ("d", "dummy")
 
     # SOURCE
     sheet.cuts(LICON, x + VDD_X - 0.085, y + 0.08, x + VDD_X + 0.085, y + UNIT_W - 0.08, 0.17, 0.17)
@@ -274,39 +270,22 @@ def unit(sheet, x, y, name):
     sheet.via1(x + VDD_X, y + UNIT_W / 2)
 
     # GATE CONTACT
-    sheet.poly_contact(x + PG_X - 0.085, x + PG_X + 0.085, y + STEER_Y)
+    sheet.poly_contact(x + PG_X - 0.085, x + PG_X + 0.085, y + GATE_Y)
     drain = x + (DRAIN_X + DIFF_RIGHT) / 2
+    sheet.cuts(LICON, drain - 0.085, y + 0.08, drain + 0.085, y + UNIT_W - 0.08, 0.17, 0.17)
     if name == "dummy":
         # Gate, drain and source tied to VDD in li
-        sheet.cuts(LICON, drain - 0.085, y + 0.08, drain + 0.085, y + UNIT_W - 0.08, 0.17, 0.17)
-        sheet.box(LI, drain - 0.085, y + 0.08, drain + 0.085, y + STEER_Y + 0.1)
-        sheet.box(LI, x + VDD_X - 0.085, y + 0.08, x + VDD_X + 0.085, y + STEER_Y + 0.1)
-        sheet.box(LI, x + VDD_X - 0.085, y + STEER_Y - 0.1, drain + 0.085, y + STEER_Y + 0.1)
+        sheet.box(LI, drain - 0.085, y + 0.08, drain + 0.085, y + GATE_Y + 0.1)
+        sheet.box(LI, x + VDD_X - 0.085, y + 0.08, x + VDD_X + 0.085, y + GATE_Y + 0.1)
+        sheet.box(LI, x + VDD_X - 0.085, y + GATE_Y - 0.1, drain + 0.085, y + GATE_Y + 0.1)
         return
-    sheet.mcon(x + PG_X, y + STEER_Y)
-    sheet.via1(x + PG_X, y + STEER_Y)
+    sheet.mcon(x + PG_X, y + GATE_Y)
+    sheet.via1(x + PG_X, y + GATE_Y)
+    sheet.box(LI, drain - 0.085, y + 0.08, drain + 0.085, y + UNIT_W - 0.08)
+    sheet.mcon(drain, y + UNIT_W / 2)
     if name == "d":
-        sheet.cuts(LICON, drain - 0.085, y + 0.08, drain + 0.085, y + UNIT_W - 0.08, 0.17, 0.17)
-        sheet.box(LI, drain - 0.085, y + 0.08, drain + 0.085, y + UNIT_W - 0.08)
-        sheet.mcon(drain, y + UNIT_W / 2)
         sheet.horizontal(MET1, y + UNIT_W / 2, x + PG_X, drain, 0.17)
         sheet.via1(x + PG_X, y + UNIT_W / 2)
-        return
-
-    # SWITCH STRIP
-    sheet.box(DIFF, x + STRIP_X, y + STRIP_BOTTOM, x + DIFF_RIGHT, y + STRIP_TOP)
-    for level in (IOUT_Y, VSS_Y):
-        sheet.box(LICON, x + CONTACT_X - 0.085, y + level - 0.085, x + CONTACT_X + 0.085, y + level + 0.085)
-        sheet.box(LI, x + CONTACT_X - 0.085, y + level - 0.165, x + CONTACT_X + 0.085, y + level + 0.165)
-        sheet.mcon(x + CONTACT_X, y + level)
-    for level in (STEER_Y, DUMP_Y):
-        sheet.box(POLY, x + STRIP_X - 0.13, y + level - SWITCH_L / 2, x + PAD_X + 0.165, y + level + SWITCH_L / 2)
-        sheet.poly_contact(x + PAD_X - 0.085, x + PAD_X + 0.085, y + level)
-        if (name, level) == ("f", DUMP_Y):
-            # The fixed units' dump gates are tied in li to the next n-tap column.
-            sheet.box(LI, x + PAD_X, y + level - 0.165, x + PITCH_X - 0.5, y + level + 0.165)
-        else:
-            sheet.mcon(x + PAD_X, y + level)
 
 
 def logic_devices():
@@ -324,6 +303,25 @@ def logic_devices():
     return devices
 
 
+def switch_devices(x0):
+    """Group switches from x0 rightwards: (x0, w, gates, nodes) for each diffusion."""
+    devices = []
+    for name, units in group_units().items():
+        count = switch_fingers(units)
+        steer, dump = gate_nets(name)
+        gates, nodes = [], ["IOUT"]
+        for finger in range(count):
+            if finger % 2:
+                gates += [dump, steer]
+                nodes += [f"dg_{name}", "IOUT"]
+            else:
+                gates += [steer, dump]
+                nodes += [f"dg_{name}", "VSS"]
+        devices.append((x0, units // count * SWITCH_W, gates, nodes))
+        x0 += len(gates) * (SWITCH_L + SWITCH_GAP) + SWITCH_GAP + SWITCH_SPACE
+    return devices
+
+
 def level_of(net):
     if net.startswith("TRIM"):
         return LEVELS.index("TRIM")
@@ -333,16 +331,32 @@ def level_of(net):
 
 
 def channel(sheet, columns, rows, placed, limits):
-    """Bus channel above the array, with the switch gate logic on both sides of it."""
+    """Bus channel above the array, with the switch gate logic on both sides of it
+    and the group switches in the PMOS row right of the logic."""
     ring_top, strap = limits
+    logic_left = LOGIC_X - 2.0
+    logic_right = max(x0 + len(gates) * (0.15 + LOGIC_GAP) + LOGIC_GAP for x0, _, _, gates, _ in logic_devices())
+    switches = switch_devices(logic_right + 2.0)
+    last_x, _, last_gates, _ = switches[-1]
+    right = last_x + len(last_gates) * (SWITCH_L + SWITCH_GAP) + SWITCH_GAP
+
     tap_bottom = ring_top + 0.5
     n_y = tap_bottom + 0.81
     bus0 = n_y + 0.84 + 0.32 + 0.55
     bus = {net: bus0 + index * BUS_PITCH for index, net in enumerate(LEVELS)}
     p_y = bus["VDD"] + 1.0
-    tap_top = p_y + 0.84 + 0.4
+    tap_top = p_y + max([0.84] + [w for _, w, _, _ in switches]) + 0.4
     reach = {net: [] for net in LEVELS}
     local = {}
+
+    def gate(x, head, net):
+        track = bus[LEVELS[level_of(net)]]
+        sheet.box(POLY, x - 0.135, head - 0.165, x + 0.135, head + 0.165)
+        sheet.poly_contact(x - 0.085, x + 0.085, head)
+        sheet.mcon(x, head)
+        sheet.m1(x, min(head, track), max(head, track))
+        sheet.via1(x, track)
+        local.setdefault(net, []).append(x)
 
     # LOGIC
     for x0, kind, w, gates, nodes in logic_devices():
@@ -351,13 +365,7 @@ def channel(sheet, columns, rows, placed, limits):
         drains, centres = sheet.fingers(x0, y, w, 0.15, len(gates), LOGIC_GAP, kind,
                                         below=0.5 if kind == "p" else 0.15, above=0.15 if kind == "p" else 0.5)
         for x, net in zip(centres, gates):
-            track = bus[LEVELS[level_of(net)]]
-            sheet.box(POLY, x - 0.135, head - 0.165, x + 0.135, head + 0.165)
-            sheet.poly_contact(x - 0.085, x + 0.085, head)
-            sheet.mcon(x, head)
-            sheet.m1(x, min(head, track), max(head, track))
-            sheet.via1(x, track)
-            local.setdefault(net, []).append(x)
+            gate(x, head, net)
         for x, net in zip(drains, nodes):
             if net is None:
                 continue
@@ -371,8 +379,18 @@ def channel(sheet, columns, rows, placed, limits):
             sheet.m1(x, min(low, track), max(high, track))
             sheet.via1(x, track)
             local.setdefault(net, []).append(x)
-    logic_left = LOGIC_X - 2.0
-    logic_right = max(x0 + len(gates) * (0.15 + LOGIC_GAP) + LOGIC_GAP for x0, _, _, gates, _ in logic_devices())
+
+    # GROUP SWITCHES
+    # VSS is taken from the bus, because the p-tap rail ends with the logic.
+    for x0, w, gates, nodes in switches:
+        drains, centres = sheet.fingers(x0, p_y, w, SWITCH_L, len(gates), SWITCH_GAP, "p", lvt=True, below=0.5)
+        for x, net in zip(centres, gates):
+            gate(x, p_y - 0.32, net)
+        for x, net in zip(drains, nodes):
+            low, high = sheet.diffusion_contact(x, p_y, w)
+            sheet.m1(x, min(low, bus[net]), max(high, bus[net]))
+            sheet.via1(x, bus[net])
+            local.setdefault(net, []).append(x)
 
     # Neighbours closer than the implant spacing share one implant.
     sheet.box(NSDM, LOGIC_X - 0.125, n_y - 0.125, logic_right + 0.125, n_y + 0.84 + 0.125)
@@ -380,8 +398,8 @@ def channel(sheet, columns, rows, placed, limits):
 
     # RAILS
     sheet.tap(logic_left, tap_bottom, logic_right, tap_bottom + 0.41, "p")
-    sheet.tap(logic_left, tap_top, logic_right, tap_top + 0.41, "n")
-    sheet.box(NWELL, logic_left - 0.2, p_y - 0.3, logic_right + 0.2, tap_top + 0.61)
+    sheet.tap(logic_left, tap_top, right, tap_top + 0.41, "n")
+    sheet.box(NWELL, logic_left - 0.2, p_y - 0.3, right + 0.4, tap_top + 0.61)
     link = LOGIC_X - 1.2
     sheet.m1(link, tap_bottom + 0.205, bus["VSS"])
     sheet.mcon(link, tap_bottom + 0.205)

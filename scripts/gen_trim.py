@@ -5,7 +5,7 @@ from pathlib import Path
 
 UNIT_W = 1.0  # mirror unit, also the PG diode unit
 UNIT_L = 8.0
-SWITCH_W = 0.42  # least width, for the least junction on IOUT
+SWITCH_W = 0.42  # switch width per unit, the least width
 SWITCH_L = 0.35  # shortest pfet_01v8_lvt
 DIODE_UNITS = 104
 FIXED_UNITS = 72
@@ -35,11 +35,11 @@ def device(name, drain, gate, source, body, model, width, length):
             f"ad={area} as={area} pd={perimeter} ps={perimeter}")
 
 
-def unit(name, gate, dump_gate):
-    """One mirror unit with its own pair of switches, to IOUT or to VSS."""
-    return [device(f"XMu{name}", f"d{name}", "PG", "VDD", "VDD", LVT, UNIT_W, UNIT_L),
-            device(f"XMs{name}", "IOUT", gate, f"d{name}", "VDD", LVT, SWITCH_W, SWITCH_L),
-            device(f"XMx{name}", "VSS", dump_gate, f"d{name}", "VDD", LVT, SWITCH_W, SWITCH_L)]
+def switches(group, gate, dump_gate):
+    """One steering and one dump switch for a whole group, sized to its unit count."""
+    width = group_units()[group] * SWITCH_W
+    return [device(f"XMs{group}", "IOUT", gate, f"dg_{group}", "VDD", LVT, width, SWITCH_L),
+            device(f"XMx{group}", "VSS", dump_gate, f"dg_{group}", "VDD", LVT, width, SWITCH_L)]
 
 
 def netlist():
@@ -47,8 +47,10 @@ def netlist():
     lines = [f".subckt fc_trim VDD VSS EN PG {' '.join(f'TRIM{bit}' for bit in range(BITS))} IOUT",
              "* Typed out by scripts/gen_trim.py; edit the script, not this file.",
              "* Every unit is its own instance so that each draws its own mismatch. The",
-             "* fixed units get the same pair of switches as the trimmed ones, held to",
-             "* IOUT by EN, so every unit sees the same drain voltage.",
+             "* units of a group share one drain node and one pair of switches, 0.42 um",
+             "* wide per unit, so every unit carries the same current density through its",
+             "* switch and sees the same drain voltage. The fixed group's pair is held to",
+             "* IOUT by EN, like the trimmed ones.",
              "",
              "* SWITCH GATE DRIVE",
              "* Minimum logic devices, because the gates are static while EN is high.",
@@ -72,19 +74,23 @@ def netlist():
 
     lines += ["", "* MIRROR UNITS",
               f"* XMu is the PG unit (w={number(UNIT_W)} l={number(UNIT_L)}), the same device as the diode.",
-              "* A unit that is not selected is steered to VSS by XMx rather than left to",
+              "* A group that is not selected is steered to VSS by XMx rather than left to",
               "* float up to VDD. An off lvt switch with its source at VDD leaks up to",
-              "* 0.9 uA at ff and 125 C, which would swamp the 60 nA unit. With the node",
-              "* held low, both off switches see a negative VSG. The switch length is a",
-              "* compromise between that leakage and the drop across the on switch.",
+              "* 0.9 uA per 0.42 um of width at ff and 125 C, which would swamp the 60 nA",
+              "* units. With the node held low, both off switches see a negative VSG. The",
+              "* switch length is a compromise between that leakage and the drop across",
+              "* the on switch.",
               "", f"* FIXED UNITS ({counts['f']})"]
     for index in range(counts["f"]):
-        lines += unit(f"f{index}", "ENB", "VDD")
+        lines.append(device(f"XMuf{index}", "dg_f", "PG", "VDD", "VDD", LVT, UNIT_W, UNIT_L))
+    lines += switches("f", "ENB", "VDD")
 
     for bit in range(BITS):
-        lines += ["", f"* BIT {bit} ({counts[f'b{bit}']} units)"]
-        for index in range(counts[f"b{bit}"]):
-            lines += unit(f"b{bit}_{index}", f"s{bit}b", f"x{bit}b")
+        group = f"b{bit}"
+        lines += ["", f"* BIT {bit} ({counts[group]} units)"]
+        for index in range(counts[group]):
+            lines.append(device(f"XMu{group}_{index}", f"dg_{group}", "PG", "VDD", "VDD", LVT, UNIT_W, UNIT_L))
+        lines += switches(group, f"s{bit}b", f"x{bit}b")
 
     lines += [".ends fc_trim"]
     return "\n".join(lines) + "\n"
