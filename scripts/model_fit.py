@@ -184,6 +184,9 @@ def delay_deck(vdd, bias=None):
     lines, hold, start = bias_lines(bias)
     return f"""{lines}
 {TRIM_PINS}
+* A tight truncation tolerance resolves the latch's edges. At the default the
+* delay read up to 2.5 ns short at the 2 ns step, depending on where the steps fell.
+.options trtol=1
 vlatch latch_drive 0 pwl(0 0 {start:g} 0 {start + 1e-9:g} {{vdd}})
 rlatch latch_drive latch_en 1k
 xtrim vdd 0 en pg t0 t1 t2 t3 t4 t5 iout fc_trim
