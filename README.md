@@ -21,11 +21,11 @@ R cancels what the rest of the loop does over temperature. After one trim at
 27 C and 1.8 V the frequency then holds within ±1.5% over supply, temperature,
 corners and mismatch, against the ±4% of the specification.
 
-Every block is transistors on the kit's devices, simulated in ngspice with
-junction areas. The two comparators, the switches and the capacitors are drawn
-by `layout/draw.py`, and every whole-circuit bench simulates their extracted
-netlists. The other blocks are schematics with estimated wire loads between
-them.
+Every block is transistors on the kit's devices. All ten leaf cells are
+drawn by `layout/draw.py`, each passes DRC and LVS in its own configuration,
+and every bench simulates their extracted netlists (capacitance only). The
+wires between the cells are still estimated loads in the top netlist, until
+the cells are placed as one macro.
 
 ```
  VDD ─┬────────────┬───────────────┬─────────────────────────────────┐
@@ -129,16 +129,16 @@ puts the drift over 8 mismatch samples at slow_cold and fast_hot at -1.24 to
 
 | Block | Circuit | Layout |
 |---|---|---|
-| fc_ladder | six res_high_po units, VREF = VDD/3, off when RUN is low | schematic |
-| fc_ota | two-stage Miller OTA, lvt PMOS pair, 12-unit tail and second stage from PG | schematic |
-| fc_iref | native NMOS pass device, timing resistor of 15 res_generic_po segments in series with 2 res_xhigh_po segments in parallel with 52 res_generic_po segments (114.8 kohm at 27 C), 104-unit PG diode, start-up injector | schematic |
-| fc_trim | 72 fixed and 63 binary-weighted PG units (w=1, l=8), selected by TRIM | schematic |
-| fc_cbias | beta multiplier in strong inversion (standard NMOS, K = 8 by width, 106 kohm of res_high_po), 52-unit lvt PGC diode for the comparator tails, start-up injector | schematic |
-| fc_switches | NMOS steering and discharge switches for CA and CB | drawn, 2.5 x 6.5 um |
-| fc_caps | two MIM banks of eight 15.66 um units, 4.00 pF each | drawn, 108.4 x 114.4 um |
-| fc_comparator | lvt PMOS pair (w=16, l=2), degenerated lvt NMOS mirror, replica-biased clamp on the first-stage output, common-source second stage, tails on PGC | drawn, 91.2 x 56.0 um |
-| fc_latch | NAND SR latch with the RUN latch and non-overlapping phases | schematic |
-| fc_outbuf | CLK driver into 200 fF | schematic |
+| fc_ladder | six res_high_po units, VREF = VDD/3, off when RUN is low | 118.0 x 37.9 um |
+| fc_ota | two-stage Miller OTA, lvt PMOS pair, 12-unit tail and second stage from PG | 158.0 x 35.9 um |
+| fc_iref | native NMOS pass device, timing resistor of 15 res_generic_po segments in series with 2 res_xhigh_po segments in parallel with 52 res_generic_po segments (114.8 kohm at 27 C), start-up injector | 215.9 x 122.3 um |
+| fc_trim | 104-unit PG diode, 72 fixed and 63 binary-weighted PG units (w=1, l=8), one switch pair per group, selected by TRIM | 122.7 x 126.3 um |
+| fc_cbias | beta multiplier in strong inversion (standard NMOS, K = 8 by width, 106 kohm of res_high_po), 52-unit lvt PGC diode for the comparator tails, start-up injector | 93.6 x 51.2 um |
+| fc_switches | NMOS steering and discharge switches for CA and CB | 2.5 x 6.5 um |
+| fc_caps | two MIM banks of eight 15.66 um units, 4.00 pF each | 108.4 x 114.4 um |
+| fc_comparator | lvt PMOS pair (w=16, l=2), degenerated lvt NMOS mirror, replica-biased clamp on the first-stage output, common-source second stage, tails on PGC | 91.2 x 56.0 um |
+| fc_latch | NAND SR latch with the RUN latch and non-overlapping phases, hvt PMOS where they are off with EN low | 39.6 x 7.7 um |
+| fc_outbuf | CLK driver into 200 fF, hvt PMOS | 8.6 x 9.2 um |
 
 ## Ports
 
@@ -156,47 +156,89 @@ EN falls therefore runs to its end, and no runt reaches the readout.
 
 ## Layout
 
-`layout/draw.py` draws three leaf cells with klayout.db, one module each, and
-writes their GDS under `build/gds` (`make layout`). Devices are placed and the
-few wires are drawn in the script.
+`layout/draw.py` draws the ten leaf cells with klayout.db, one module each,
+and writes their GDS under `build/gds` (`make layout`). Devices are placed and
+the wires are drawn in the scripts. Where a cell repeats a unit, its module
+takes the counts and sizes from the same place as the netlist:
+`layout/fc_trim.py` from `group_units()` in `scripts/gen_trim.py`, and
+`layout/fc_iref.py` and `layout/fc_cbias.py` from their schematics, so a
+changed count redraws the layout and LVS still matches.
 
+- fc_trim: the 104 PG diode units and the 135 output units in one array of
+  9 columns by 27 rows inside a ring of 80 dummy units, placed point-symmetric
+  about the centre. Bit 0 sits at the centre, bits 1 to 3 each keep to one
+  pair of mirrored columns, and the diode, fixed, bit 4 and bit 5 units are
+  interleaved over the rest, so k = (72 + code)/104 rests on neighbouring
+  units. The units of a group share a summing node, and each group has one
+  steering and one dump switch, sized to its unit count, in the channel above
+  the array with the switch logic, so IOUT sees seven switch drains. Each
+  unit column has an n-tap column beside it.
+- fc_iref: one serpentine of straight segments with a dummy at each end, the
+  15 series res_generic_po segments, the two res_xhigh_po segments and the 52
+  parallel res_generic_po segments side by side on one axis. The native pass
+  device is four fingers of w=5. rsplit, rx1 and pass_drain are labelled.
+- fc_cbias: the 52 diode and 52 mirror units on a checkerboard in a ring of
+  dummies, the NMOS pair as one l=8 gate column stacked n2, n1, n1, n2, and
+  the res_high_po string in a p-tap ring. NG is labelled.
+- fc_ota: the input pair ABBA over BAAB in its own well, the load mirror ABBA,
+  the 12 tail and 12 source units in two strips about the VDD tap, and the
+  Miller capacitor reached by a narrow met4 strap. tail and stage1 are
+  labelled.
+- fc_ladder: the six res_high_po units side by side with a dummy at each end,
+  and the three MIM units with narrow met4 straps.
+- fc_latch and fc_outbuf: rows of PMOS over NMOS islands with shared wells
+  and taps. The dead-time inverters are l=1.8, which gives the schematic's
+  3.5 ns at tt with the drawn wiring.
 - fc_comparator: the input pair in w=4 fingers, ABBA over BAAB, with tied-off
   dummies at both ends and equal INP and INM wiring. The load mirror and its
   res_high_po resistors are mirrored about the pair's axis. The 100 tail and 2
   replica units sit in a block beside the pair, each its own w=1 l=8 device,
   and the 32 second-stage load units in a block of their own next to the
-  second stage, so V2 stays short. An n-tap ring surrounds the PMOS and a
-  p-tap ring the NMOS and resistors. D1, V1, V2 and TAIL are labelled for the
-  noise bench's probes.
+  second stage, so V2 stays short. D1, V1, V2 and TAIL are labelled.
 - fc_caps: the sixteen units in a 4 x 4 checkerboard of A and B inside a ring
   of 20 dummy units tied to VSS. Each top plate is contacted by a 0.8 um met4
   strap over one column of via3, because met4 over the whole plate extracted
-  with 23.7 fF more per unit against 3.1 fF with the strap (one unit drawn
-  both ways in a scratch cell and extracted with `signoff extract` while the
-  array was designed). CA and CB leave on routes of equal length,
-  each the other's half turn.
+  with 23.7 fF more per unit against 3.1 fF with the strap. CA and CB leave on
+  routes of equal length.
 - fc_switches: the four NMOS devices mirrored about the CA/CB axis over one
   substrate tap row.
 
+Each cell has a configuration of kind analog (`signoff/CELL.toml`) with DRC,
+LVS and its own row on the extracted netlist:
+
 | Cell | Row of its own | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
+| fc_trim | largest step between codes (trim_step) | at most 1% | 0.9685% | 0.9698% | 0.9681% |
+| fc_trim | code 63 over code 0 (trim_span) | at least 1.857 | 1.8751 | 1.8751 | 1.8749 |
+| fc_iref | drawn resistor over the schematic's network at 27 C (resistance) | 0.99 to 1.01 | 0.999986 | 0.999986 | 0.999986 |
+| fc_cbias | start-up to 1% of the settled current (startup) | at most 5 us | 3.89 us | 3.49 us | 3.72 us |
+| fc_ota | loop gain at 1 Hz in unity feedback (loop_gain) | at least 60 dB | 93.6 dB | 93.6 dB | 85.4 dB |
+| fc_ladder | VREF/VDD (vref_ratio) | 0.33167 to 0.33500 | 0.33374 | 0.33372 | 0.33381 |
+| fc_latch | dead time between the phases (dead_time) | 1.5 to 6 ns | 3.53 ns | 5.28 ns | 2.92 ns |
+| fc_outbuf | CLK edge into 200 fF, the slower one (clk_edge) | at most 5 ns | 0.21 ns | 0.33 ns | 0.23 ns |
 | fc_comparator | delay on the standard ramp (comparator_delay) | at most 22 ns | 15.6 ns | 15.4 ns | 17.0 ns |
 | fc_caps | C(CA)/C(CB) (caps_ratio) | 0.998 to 1.002 | 0.99975 | 0.99978 | 0.99972 |
 | fc_switches | discharge from VREF + 50 mV to 1 mV (switches_discharge) | at most 100 ns | 12.8 ns | 14.7 ns | 12.1 ns |
 
-These figures come from `signoff run` on each cell's configuration (extracted,
-capacitance only) in the clean-clone run at commit f92aee7, where each cell
-also passes DRC (KLayout deck and Magic) and LVS. The comparator's delay bench
-biases it from fc_cbias, as the oscillator does; on PG it read 16.3, 14.4 and
-20.7 ns (clean-clone run at commit c90a688). In the same run the caps bench
-prints each bank's wiring capacitance, 56.4 fF on CA and 57.4 fF on CB at
-every corner. The comparator's row was set so that a comparator 30% slower
-than on PG fails at fast_hot.
+These figures come from `signoff run` on each cell's configuration
+(extracted; fc_trim at commit 77444d6, the others at commit 619d68f, in this tree). The comparator's delay bench biases it from fc_cbias, as the
+oscillator does. The mirror's configuration extracts wire resistance as well
+as capacitance, so that its planted layout fault (one unit column's VDD line
+drawn on li, `trim_vdd_line_li`) moves its output current; the caps
+configuration carries the fault `caps_long_route` (CA routed the long way),
+which its ratio row catches.
 
 `make plots` draws the pictures below from the GDS.
 
+![fc_trim](doc/layout_fc_trim.png)
+![fc_iref](doc/layout_fc_iref.png)
+![fc_cbias](doc/layout_fc_cbias.png)
+![fc_ota](doc/layout_fc_ota.png)
 ![fc_comparator](doc/layout_fc_comparator.png)
 ![fc_caps](doc/layout_fc_caps.png)
+![fc_ladder](doc/layout_fc_ladder.png)
+![fc_latch](doc/layout_fc_latch.png)
+![fc_outbuf](doc/layout_fc_outbuf.png)
 ![fc_switches](doc/layout_fc_switches.png)
 
 ## Running it
