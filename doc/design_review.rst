@@ -311,7 +311,10 @@ and its pin-level view, the next stage of the plan, and stay open until then.
        a 104-unit diode of its own), and the C_node fit sinks the reference
        current in a 104-unit diode.
      - bias, loop, trim, charge_noise and model at slow_cold with fc_iref,
-       fc_ota and fc_trim extracted (RUN_SC); ``tests/test_trim_bench.py``
+       fc_ota and fc_trim extracted (signoff sim at commit 80d1a1e, the
+       charge_noise run again at commit e6bccab), and drift at slow_cold's
+       six points with every cell drawn (-0.58 to +1.13%, signoff run at
+       commit 619d68f, stopped before its end); ``tests/test_trim_bench.py``
    * - R4-2
      - The two circuit faults patched schematics, which a drawn cell no
        longer simulates.
@@ -342,7 +345,8 @@ and its pin-level view, the next stage of the plan, and stay open until then.
      - blocks a project row
      - ``measure/jitter_total.py`` groups by cell (ota, iref, mirror, ladder,
        switches) and tells the timing resistor from the rest of fc_iref by
-       device kind. The chain current is read by a 0 V source on fc_iref's PG
+       device kind; a drawn cell's shorted dummy segments, found in the run's
+       netlist, are not taken for silent resistors. The chain current is read by a 0 V source on fc_iref's PG
        pin, and the res_xhigh_po share from the labelled nets FB, rsplit and
        rx1 with the segment table of the schematic. The device split of the
        earlier runs stays in the README as a schematic record.
@@ -373,7 +377,15 @@ and its pin-level view, the next stage of the plan, and stay open until then.
      - Drawing turns every multiplied unit into a device of its own, and CI
        must stay under 10,000 s of CPU.
      - blocks the CI budget
-     - Timed after the mirror was drawn (RUN_TIME). The plain whole-circuit
-       and dac transients now use KLU, which took a third off the osc run,
-       and the C_node fit uses a one-instance diode in place of the mirror.
+     - Timed after the mirror was drawn: one osc transient went from 219 to
+       256 s with the mirror extracted, and with every cell drawn a drift
+       point took about 350 s in a full run. The cuts: KLU in the plain
+       whole-circuit and dac transients (a third off the osc run), a
+       one-instance diode in the C_node fit in place of the mirror, and one
+       switch pair for each trim group instead of one for each unit, which
+       took the drawn mirror from 651 to 403 MOSFETs. The cells'
+       configurations run side by side. The budget is still missed on this
+       machine, which runs the benches of commit 560d8ff 2.3 to 2.7 times
+       slower than the one that measured 8,076 s; it is listed as
+       ``ci_time``.
      - per-bench CPU of the clean-clone run, in the README

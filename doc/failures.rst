@@ -860,3 +860,23 @@ units and a steering and a dump switch for each output unit, 270 in all.
   mirror now extracts 403 MOSFETs, IOUT sees seven switch drains instead of
   135, and the dac bench reads the same span (1.875) and steps (0.963 to
   0.967%) at tt.
+
+Drift samples whose periods never agreed
+----------------------------------------
+
+In the clean-clone run at commit 28e7984, two of the eight mismatch samples
+of the drift bench at tt, -40 C and 1.62 V stopped the bench: neither the run
+from the settled bias nor the one from EN rising gave two halves of four
+periods within 0.2% of each other, so drift_mismatch could not be read.
+
+- Cause: at the default truncation tolerance and the 2 ns largest step, the
+  loop's edges are not resolved, as in the delay fit above. Run again outside
+  the bench, the sample's transient from EN rising gave periods of 970.8,
+  968.9, 968.6, 968.8 and 968.4 ns, a cycle-to-cycle wander of up to 0.2%,
+  and 1.0323 MHz. With ``trtol=1`` the same run gave 973.3 ns within
+  0.003% from the fourth period on, and 1.0274 MHz: the default read the
+  frequency 0.47% high there.
+- Fix: the trim, drift and model benches run their whole-circuit transients
+  with ``trtol=1``. Because the periods then agree to a few parts per
+  million once settled, the runs read two periods after the first instead of
+  four, which keeps their length, and so their CPU time, about as before.

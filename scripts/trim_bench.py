@@ -32,7 +32,7 @@ SETTLE_CYCLES = 3
 SETTLE_TOLERANCE = 2e-3  # mean period of three cycles against the three before
 LONGEST_SEGMENT = 25e-6  # s for one code to settle
 GUIDED_TOLERANCE = 5e-3  # V, FB and VREF at a guided operating point
-MEASURED_CYCLES = 4  # periods after the first, in a run from the settled bias
+MEASURED_CYCLES = 2  # periods after the first, in a run from the settled bias
 RUN_MARGIN = 1.1  # on the run length that the expected frequency gives
 START_ALLOWANCE = 6e-6  # s from EN rising to the first period read, past the 5 us of the bias rows
 
@@ -207,8 +207,11 @@ class Runner:
         else:
             enable = "{vdd}"
             hold = model_fit.guided_lines(bias, "xdut.") + "\n.ic v(xdut.ca)=0 v(xdut.cb)=0 v(xdut.q)=0"
+        # A tight truncation tolerance resolves the loop's edges. At the default
+        # the period wandered by 0.2% from one cycle to the next at -40 C and
+        # 1.62 V, and read 0.5% short.
         body = f""".include "{ROOT / 'spice' / 'feldspar_clock.spice'}"
-.options klu
+.options klu trtol=1
 vdd vdd 0 {{vdd}}
 ven en_drive 0 {enable}
 ren en_drive en 1k

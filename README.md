@@ -248,15 +248,15 @@ library, the SKY130 PDK under `$PDK_ROOT`, KLayout's Python module under
 `$PYTHON_EXE`, Magic and Netgen, OpenVAF, Icarus Verilog, Yosys,
 OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the sign-off command
 that judges every figure against the specification and runs DRC, LVS and
-extraction. Python 3 with numpy, scipy, pytest and matplotlib is installed
+extraction. Python 3 with numpy, scipy, pytest, matplotlib and spicelib is installed
 from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
 | `make osc` | draws the cells, then runs the oscillator at typical, code 100000, one transient |
-| `make layout` | draws the three cells into `build/gds` |
+| `make test` | the measurement tests, the layout, the model, then `signoff run` on each configuration in `signoff/` (the cells' side by side, then the whole circuit's) |
+| `make layout` | draws the ten cells into `build/gds` (`CELLS=...` for some) |
 | `make model` | compiles the phase-integrator model into `build/model` |
-| `make test` | the measurement tests, the layout, the model, then `signoff run` on each configuration in `signoff/` |
 | `make netlists` | types out the trim mirror from `scripts/gen_trim.py` and the idle bench's split top cell from `scripts/gen_idle_split.py` |
 | `make crossings` | each block's shortest bench at the crossing corners, into `doc/crossings.rst` |
 | `make mismatch-corners` | 8 fixed-seed samples of the drift and dac benches at slow_cold and fast_hot, into `doc/mismatch_drift.rst` and `doc/mismatch_dac.rst` |
@@ -282,13 +282,16 @@ The locked limits are copied from the specification into
 review's cases, the layouts of the drawn cells and three planted faults: a
 trim group one unit too large (`trim_group_count`, caught by trim_step), three
 of the timing resistor's series segments dropped (`timing_resistor_short`,
-caught by trim_code_margin through the model's predicted code) and the REF synchroniser
-reset to 0 (`ref_sync_reset_low`, caught by the logic bench). Each
-drawn cell has a configuration of kind analog (`signoff/fc_comparator.toml`,
-`signoff/fc_caps.toml`, `signoff/fc_switches.toml`) with DRC, LVS and its own
-row. The caps configuration carries the planted layout fault
-(`tests/faults/caps_long_route.patch`, CA routed the long way round the
-array), which its ratio row catches.
+caught by trim_code_margin through the model's predicted code) and the REF
+synchroniser reset to 0 (`ref_sync_reset_low`, caught by the logic bench). The
+two circuit faults patch what the netlist and the layout are both made from
+(`group_units()` in `scripts/gen_trim.py`, the segment lines of
+`spice/fc_iref.spice`), and each redraws its cell, because the fault's copy of
+the project keeps the build folder. Each cell has a configuration of kind
+analog (`signoff/CELL.toml`) with DRC, LVS and its own row. The caps and
+mirror configurations carry the planted layout faults `caps_long_route` (CA
+routed the long way round the array) and `trim_vdd_line_li` (one unit
+column's VDD line on li), which their own rows catch.
 
 ## Benches
 
@@ -296,13 +299,13 @@ array), which its ratio row catches.
 |---|---|---|
 | osc | whole circuit, code 100000, 14 us | freq_mhz, duty_pct, idd_ua, valid_cycles |
 | startup | whole circuit from EN low; a second run drops EN 3 ns after the fourth CLK rise | first_edge_us, latch_resolve_ns, shortest_pulse_ratio, clk_ends_low |
-| bias | fc_ladder, fc_ota and fc_iref with a PG load, EN step | settle_us, fb_minus_vref_mv, tail_vsd_mv, ota_out_vsd_mv, pass_vds_mv |
-| loop | the reference loop broken at the pass-device gate | phase_margin_deg, loop_gain_db |
+| bias | fc_ladder, fc_ota and fc_iref with the trim mirror and its PG diode on PG, EN step | settle_us, fb_minus_vref_mv, tail_vsd_mv, ota_out_vsd_mv, pass_vds_mv |
+| loop | the reference loop with the trim mirror on PG, broken at the pass-device gate | phase_margin_deg, loop_gain_db |
 | dac | fc_iref, fc_trim and fc_switches brought up from EN low once, then the 64 codes in turn in one transient, CA stepped from 0 to VREF in four steps and to VREF + 50 mV in each | span_ratio, max_step_pct, min_step_pct, code63_ramp_change_pct |
 | comparator_noise | one comparator at its trip point, .noise | flicker_corner_khz, noise_uvrms, delay_ns |
 | jitter | comparator and fc_ladder at the crossing, .noise 10 Hz to 10 MHz | period_jitter_pct (an estimate) |
 | cbias | fc_cbias with both comparators on PGC, EN step | settle_us, icell_ua, icomp_ua |
-| charge_noise | fc_ladder, fc_ota, fc_iref and fc_trim into IOUT held at VREF/2, and the jitter bench's comparator, .noise 10 Hz to 10 MHz | total_jitter_pct and each source's share, wander_ppm (estimates) |
+| charge_noise | fc_ladder, fc_ota, fc_iref and fc_trim into IOUT held at VREF/2, and the jitter bench's comparator, .noise 10 Hz to 10 MHz | total_jitter_pct and each cell's share, wander_ppm (estimates) |
 | idle | whole circuit with EN held low for 250 us, beside a copy of the top cell with one supply source a block (typed out by `scripts/gen_idle_split.py`) | idle_na, clk_max_v, idle_BLOCK_na |
 | trim | command bench: the model's code at 27 C and 1.8 V, then transistors at it and its two neighbours | code, best_error_pct |
 | drift | command bench: the model's code, then transistors at 27 C and 1.8 V and at the row's temperature and supply | drift_pct |
@@ -312,6 +315,13 @@ array), which its ratio row catches.
 | comparator_delay | one comparator on the standard ramp (fc_comparator configuration) | delay_ns |
 | caps_ratio | fc_caps driven through 1 kohm at 100 kHz (fc_caps configuration) | ratio, ca_wiring_ff, cb_wiring_ff |
 | switches_discharge | fc_switches on 4.6 pF timing nodes (fc_switches configuration) | discharge_ns |
+| trim_mirror | fc_trim with 5.2 uA drawn from PG, the 64 codes as a staircase on the trim pins, IOUT held at VDD/6 (fc_trim configuration) | span_ratio, max_step_pct, min_step_pct |
+| iref_resistance | command bench: the drawn timing resistor beside a network typed from the schematic's segment lines, at 27 C (fc_iref configuration) | r_kohm, reference_kohm, ratio |
+| cbias_startup | fc_cbias with 204 tail units on PGC, EN rising through 1 kohm (fc_cbias configuration) | settle_us, icell_ua |
+| ota_gain | fc_ota in unity feedback at VREF, broken for AC at its output, PG from a 104-unit diode, OUT on the pass device's gate (fc_ota configuration) | loop_gain_db, phase_margin_deg |
+| ladder_ratio | fc_ladder with two comparator inputs and the OTA input on VREF (fc_ladder configuration) | vref_ratio, vref_error_pct, vref_off_v |
+| latch_dead_time | fc_latch with comparator-like set pulses through 5 kohm, phases loaded by the switches' gates (fc_latch configuration) | dead_time_ns, set_to_pha_ns, set_to_phb_ns |
+| outbuf_edges | fc_outbuf into 200 fF (fc_outbuf configuration) | rise_ns, fall_ns, edge_ns |
 
 The phase-integrator model `model/feldspar_clock.va` integrates the
 instantaneous frequency 1/(2 t_half) with `ddt` on an internal node, and CLK
@@ -338,15 +348,18 @@ Each whole-circuit run of these benches starts from the settled bias. The dac
 fit at the same temperature and supply gives the voltages of VREF, FB, VG, PG
 and PGC, which guide the operating point, and of the timing resistor's inner
 nodes, which are held for the operating point only. EN is high from the
-start, CA, CB and Q start at 0, and the run lasts 4 periods after the first at
+start, CA, CB and Q start at 0, and the run lasts 2 periods after the first at
 the frequency the fits predict, plus 10%. The frequency is the mean of those
-4 periods, and the run fails over to a start from EN rising, read after 6 us,
-when FB misses VREF by 5 mV or the two halves of the 4 periods differ by 0.2%.
+2 periods, and the run fails over to a start from EN rising, read after 6 us,
+when FB misses VREF by 5 mV or the two periods differ by 0.2%.
 The runs are never stopped and resumed, because each resumption restarts the
 time-step control and moved the period by up to 0.16% (doc/failures.rst). The
-largest time step stays at 2 ns: an earlier run put 1, 2, 4 and 8 ns at
-1.0026, 1.0036, 1.0072 and 1.0091 MHz (doc/failures.rst, ringing and step
-size). The node and delay fits start from the same guided operating point.
+largest time step stays at 2 ns, and the truncation tolerance is tightened to
+1 (``trtol=1``) in these runs and in the delay fit: at the default the loop's
+edges were not resolved, the period wandered by 0.2% from cycle to cycle at
+-40 C and 1.62 V and read 0.47% high there, and the fit's loop delay moved by
+up to 2.5 ns with the placement of the time steps (doc/failures.rst). The
+node and delay fits start from the same guided operating point.
 
 The test-mode logic `rtl/fc_freq_check.sv` counts CLK cycles over one period
 of the tester's REF and raises PASS inside LIMIT_LO and LIMIT_HI (ports in the

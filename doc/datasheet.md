@@ -192,11 +192,9 @@ nothing.
   0.1%. Without the correction the frequency would move by several percent
   more over temperature (`make drift-uncorrected`, doc/drift_uncorrected.rst,
   run at an earlier commit).
-- The comparators, switches and capacitors are simulated from their extracted
-  layouts (capacitance only). The ladder, OTA, current reference, comparator
-  bias, trim mirror, latch and output buffer are schematics with junction
-  areas and estimated wire loads, so signoff labels whole-circuit figures "on
-  the schematic".
+- Every leaf cell is drawn, and every bench simulates the extracted cells
+  (capacitance only). The wires between the cells are estimated loads in the
+  top netlist until the cells are placed as one macro.
 - The trim code comes from the phase-integrator model. Its parameters are
   fitted from block simulations at the same corner and supply, and the
   transistors then run at the predicted code and its two neighbours.
@@ -228,6 +226,32 @@ and jitter. These stay open, each in `signoff/pending` with its figures:
 
 ![Comparator input noise](comparator_noise.png)
 
+## Layout
+
+| Cell | Size | Row of its own |
+|---|---|---|
+| fc_ladder | 118.0 x 37.9 um | VREF/VDD within 0.5% of 1/3 |
+| fc_ota | 158.0 x 35.9 um | loop gain at least 60 dB |
+| fc_iref | 215.9 x 122.3 um | drawn timing resistor within 1% of the schematic's at 27 C |
+| fc_trim | 122.7 x 126.3 um | trim step at most 1%, span at least 1.857, monotonic |
+| fc_cbias | 93.6 x 51.2 um | start-up within 5 us |
+| fc_comparator (two) | 91.2 x 56.0 um | delay on the standard ramp at most 22 ns |
+| fc_caps | 108.4 x 114.4 um | CA/CB within 0.2% of 1 |
+| fc_switches | 2.5 x 6.5 um | discharge to 1 mV within 100 ns |
+| fc_latch | 39.6 x 7.7 um | dead time 1.5 to 6 ns |
+| fc_outbuf | 8.6 x 9.2 um | CLK edges at most 5 ns into 200 fF |
+
+Each cell passes DRC in the kit's KLayout deck and in Magic and matches its
+schematic in LVS, in its own configuration. The cells are not yet placed as
+one macro, so no total area is given.
+
+![fc_trim layout](layout_fc_trim.png)
+![fc_iref layout](layout_fc_iref.png)
+![fc_cbias layout](layout_fc_cbias.png)
+![fc_ota layout](layout_fc_ota.png)
 ![fc_comparator layout](layout_fc_comparator.png)
 ![fc_caps layout](layout_fc_caps.png)
+![fc_ladder layout](layout_fc_ladder.png)
+![fc_latch layout](layout_fc_latch.png)
+![fc_outbuf layout](layout_fc_outbuf.png)
 ![fc_switches layout](layout_fc_switches.png)
