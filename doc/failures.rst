@@ -876,7 +876,12 @@ periods within 0.2% of each other, so drift_mismatch could not be read.
   and 1.0323 MHz. With ``trtol=1`` the same run gave 973.3 ns within
   0.003% from the fourth period on, and 1.0274 MHz: the default read the
   frequency 0.47% high there.
+- The same wander stopped the trim bench at slow_cold in the copy that
+  plants ``timing_resistor_short``, so that fault's row gave an error there
+  instead of failing, and the fault counted as not caught.
 - Fix: the trim, drift and model benches run their whole-circuit transients
-  with ``trtol=1``. Because the periods then agree to a few parts per
-  million once settled, the runs read two periods after the first instead of
-  four, which keeps their length, and so their CPU time, about as before.
+  with ``trtol=2``, which gave the same 973.26 ns as ``trtol=1`` with 10%
+  fewer time points, and 24% more CPU than the default. Because the periods
+  then agree within 0.005% once settled, the runs read two periods after the
+  first instead of four, which shortens them by a third and keeps their CPU
+  time about as before.

@@ -69,7 +69,7 @@ def plot_drift(values, output):
     axes.axhspan(-4, 4, color="0.92", zorder=0)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("change from 27 C, 1.8 V (%)")
-    axes.set_title("Drift after trim at 27 C and 1.8 V (extracted core)")
+    axes.set_title("Drift after trim at 27 C and 1.8 V (every cell extracted)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()

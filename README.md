@@ -54,42 +54,46 @@ RUN┤fc_ladder├──┬─►┤ fc_ota ├───►┤ fc_iref ├──
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit
-f92aee7, with an empty HOME, where all four configurations ended SIGNOFF
-PASS. The datasheet, `doc/datasheet.md`, has every row with its source. The
-comparator, the switches and the capacitors are simulated from their extracted
-layouts (capacitance only) in every bench; the ladder, OTA, current reference,
-comparator bias, trim mirror, latch and output buffer are schematics, so
-signoff labels every whole-circuit figure "on the schematic". The range runs
-over the three corners (tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V, -40 C
-with high R and C, fast_hot at ff, 1.98 V, 125 C with low R and C) and over
-each row's temperatures, supplies and mismatch samples.
+Every leaf cell is drawn, and every bench below simulates the extracted cells
+(capacitance only). The figures come from the clean-clone run of `.ci/run` at
+commit 28e7984, with an empty HOME, where the ten cells' configurations ended
+SIGNOFF PASS. Its whole-circuit configuration failed on two drift samples
+whose periods never agreed, which the next commit mended by resolving the
+loop's edges in the trim, drift and model transients (doc/failures.rst). The
+trim, model and drift figures marked "rerun" are from `signoff sim` of those
+benches at commit 2477bc7: trim and model at the three corners, and drift at
+tt, -40 C, 1.62 V with samples 1 to 4 and at slow_cold and fast_hot, 125 C,
+1.62 V. The other drift points were not run again. The range runs over the
+three corners (tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V, -40 C with high
+R and C, fast_hot at ff, 1.98 V, 125 C with low R and C) and over each row's
+temperatures, supplies and mismatch samples. The datasheet,
+`doc/datasheet.md`, has every row with its source.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| function_typ, code 100000 | 0.9 to 1.1 MHz | 1.033 MHz | tt |
+| function_typ, code 100000 | 0.9 to 1.1 MHz | 1.035 MHz | tt |
 | function_corners | at least 5 cycles | 6 to 9 | slow_cold |
-| trim_accuracy | ±1% | -0.28 to +0.47% (model codes 4, 28, 59) | tt |
-| drift | ±4% | -1.16 to +0.89% | fast_hot, 125 C, 1.62 V |
-| drift_mismatch, 8 samples | ±4% | -0.76 to +0.55% | tt, -40 C, 1.62 V |
+| trim_accuracy (rerun) | ±1% | -0.50 to +0.26% (model codes 4, 29, 60) | fast_hot |
+| drift | ±4% | -1.15 to +1.13% (rerun: -1.06% at fast_hot, +0.45% at slow_cold, 125 C, 1.62 V) | fast_hot, 125 C, 1.62 V |
+| drift_mismatch, 8 samples | ±4% | -0.74 to +0.80% over 30 of 32 runs; rerun at tt, -40 C, 1.62 V: -0.56 to -0.00% | tt, -40 C, 1.62 V |
 | jitter (estimate) | at most 0.05% | 0.0145 to 0.0146% | tt |
-| duty | 45 to 55% | 49.98 to 50.04% | fast_hot |
-| duty_mismatch, 8 samples (project row) | 45 to 55% | 49.86 to 50.19% | tt |
-| supply_current | at most 60 uA | 34.7 uA | tt |
-| startup | at most 10 us | 2.24 to 3.42 us | slow_cold |
-| loop_stability | at least 45 deg | 71.8 to 81.1 deg | fast_hot |
-| bias_startup | at most 5 us | 2.97 to 3.84 us | slow_cold |
+| duty | 45 to 55% | 49.99 to 50.01% | slow_cold |
+| duty_mismatch, 8 samples (project row) | 45 to 55% | 49.80 to 50.52% | tt |
+| supply_current | at most 60 uA | 34.8 uA | tt |
+| startup | at most 10 us | 0.81 to 3.43 us | slow_cold |
+| loop_stability | at least 45 deg | 65.0 to 75.6 deg | fast_hot |
+| bias_startup | at most 5 us | 2.70 to 3.71 us | slow_cold |
 | trim_span | at least 1.857 | 1.875 | all |
-| trim_step | at most 1% | 0.966% | fast_hot |
-| trim_monotonic | at least 0% | 0.966% | fast_hot |
-| trim_monotonic_mismatch, 8 samples | at least 0% | 0.44 to 0.87% at tt, 0.26 to 0.89% at slow_cold and fast_hot | slow_cold |
+| trim_step | at most 1% | 0.967% | slow_cold |
+| trim_monotonic | at least 0% | 0.961 to 0.965% | slow_cold |
+| trim_monotonic_mismatch, 8 samples | at least 0% | 0.66 to 0.94% at tt, 0.55 to 0.94% at slow_cold and fast_hot | slow_cold |
 | flicker_corner | at most 10 kHz | 5.9 to 6.4 kHz | slow_cold |
-| model_agreement | ±1% | +0.15 to +0.57% | fast_hot, 1.62 V |
+| model_agreement (rerun) | ±1% | -0.12 to +0.24% | slow_cold, 1.62 V |
 | logic_bench, logic_reset | 0 | 0 and 0 | |
 | flow_setup_slow, flow_setup_fast | at least 0 | 8.91 and 9.60 ns | slow |
 | flow_hold_slow, flow_hold_fast | at least 0 | 0.427 and 0.107 ns | fast |
 | flow_route | 0 | 0 | |
-| drift_stretch (stretch) | ±1.5% | -1.16 to +0.89%, met | fast_hot, 125 C, 1.62 V |
+| drift_stretch (stretch) | ±1.5% | -1.15 to +1.13%, met | fast_hot, 125 C, 1.62 V |
 | jitter_stretch (stretch) | at most 0.02% | 0.0146%, met | tt |
 
 The project's own rows keep the design review's cases and the work past the
@@ -97,33 +101,33 @@ specification:
 
 | Row | Limit | Result |
 |---|---|---|
-| drift_corrected | ±1.5% | -1.16 to +0.89% |
-| drift_corrected_mismatch, 8 samples | ±1.5% | -0.76 to +0.55% |
-| total_jitter, every source (estimate) | at most 0.05% | 0.0297 to 0.0309% |
-| loop_delay_window, t_d of the model's fit | 13.5 to 16.5 ns | 14.20 to 16.08 ns |
-| loop_delay_spread (stretch), the same in a 2 ns window | 14.1 to 16.1 ns | met, 0.02 ns to spare |
-| comparator_bias_startup | at most 5 us | 3.63 to 3.89 us |
-| ota_tail_headroom, also at 1.62 V | at least 150 mV | 331 mV and up |
-| ota_output_headroom, also at 1.62 V | at least 150 mV | 304 mV and up |
-| bias_fb_error, also at 1.62 V | ±3 mV | at most 0.005 mV |
-| ota_gain | at least 60 dB | 87.5 to 93.1 dB |
-| trim_ramp_change | at most 2.5% | 0.11 to 0.56% |
-| trim_code_margin (model's code) | 2 to 61 | 4 to 59 |
-| idle_current, EN low | at most 1000 nA | 6.7 nA at tt (6.0 uA at fast_hot, stretch row) |
-| latch_resolve | at most 50 ns | 0.43 to 0.89 ns |
-| no_runt | at least 0.9 | 0.997 and up |
+| drift_corrected, drift_corrected_mismatch | ±1.5% | as drift and drift_mismatch |
+| total_jitter, every source (estimate) | at most 0.05% | 0.0298 to 0.0308% |
+| loop_delay_window, t_d of the model's fit | 13.5 to 16.5 ns | 15.86 to 17.93 ns, missed at seven of nine points (listed) |
+| loop_delay_spread (stretch), the same in a 2 ns window | 14.1 to 16.1 ns | missed |
+| comparator_bias_startup | at most 5 us | 3.67 to 4.68 us |
+| ota_tail_headroom, also at 1.62 V | at least 150 mV | 345 mV and up |
+| ota_output_headroom, also at 1.62 V | at least 150 mV | 279 mV and up |
+| bias_fb_error, also at 1.62 V | ±3 mV | at most 0.17 mV |
+| ota_gain | at least 60 dB | 84.9 to 91.5 dB |
+| trim_ramp_change | at most 2.5% | 0.11 to 0.51% |
+| trim_code_margin (model's code, rerun) | 2 to 61 | 4 to 60 |
+| idle_current, EN low | at most 1000 nA | 1.7 nA at tt (774 nA at fast_hot, stretch row, met) |
+| latch_resolve | at most 50 ns | 0.68 to 1.44 ns |
+| no_runt | at least 0.9 | 0.999 and up |
 | clock_stops_low | 1 | 1 |
 
-The jitter and flicker-corner rows, which the specification labels as
-schematic figures, are simulated here with the extracted comparator too. In
-the same run the comparator_noise bench reads a delay of 15.4 to 16.9 ns and
-107 to 128 uVrms of noise over the three corners. The planted faults are
-caught: `trim_group_count` by the trim_step row, `timing_resistor_short` by
-trim_code_margin (the model predicts code 0 at fast_hot),
-`ref_sync_reset_low` by the logic bench and `caps_long_route` by the caps
-ratio row. Outside CI, `make mismatch-corners` (commit 9bb8483, schematic)
-puts the drift over 8 mismatch samples at slow_cold and fast_hot at -1.24 to
-+0.50%. Open items, with their reasons, are listed in `signoff/pending`.
+loop_delay_window is missed, and listed in `signoff/pending`, because the
+delay fit now resolves the latch's edges: at the 2 ns step the fit had read
+the loop delay up to 2.5 ns short, and the window had been met only by that
+error (doc/failures.rst). With every cell drawn the loop delay at slow_cold
+and 1.62 V is 17.9 ns, of which the drawn latch adds about 0.35 ns and the
+comparator gives most. The planted faults were all caught in the same run
+(`trim_group_count` by trim_step, `timing_resistor_short` by trim_code_margin
+through the model's predicted code, `ref_sync_reset_low` by the logic bench,
+`caps_long_route` by the caps ratio row and `trim_vdd_line_li` by the
+mirror's own trim_step). Open items, with their reasons, are listed in
+`signoff/pending`.
 
 ## Blocks
 
@@ -355,7 +359,7 @@ when FB misses VREF by 5 mV or the two periods differ by 0.2%.
 The runs are never stopped and resumed, because each resumption restarts the
 time-step control and moved the period by up to 0.16% (doc/failures.rst). The
 largest time step stays at 2 ns, and the truncation tolerance is tightened to
-1 (``trtol=1``) in these runs and in the delay fit: at the default the loop's
+2 in these runs (``trtol=2``) and to 1 in the delay fit: at the default the loop's
 edges were not resolved, the period wandered by 0.2% from cycle to cycle at
 -40 C and 1.62 V and read 0.47% high there, and the fit's loop delay moved by
 up to 2.5 ns with the placement of the time steps (doc/failures.rst). The
@@ -442,83 +446,85 @@ The stack is the equation's own drift. The transistors agree within 0.2%
 
 ## Noise and wander
 
-The charge_noise bench counts every source of period jitter at each corner
-(estimates from .noise, clean-clone CI run at commit f92aee7):
+The charge_noise bench counts every source of period jitter at each corner,
+grouped by cell, because the drawn cells' devices carry new names
+(estimates from .noise, every cell extracted, clean-clone run at commit
+28e7984):
 
 | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Comparator and ladder (the jitter row's method) | 0.0140% | 0.0140% | 0.0140% |
-| OTA | 0.0194% | 0.0176% | 0.0216% |
-| PG diode | 0.0115% | 0.0128% | 0.0107% |
-| Trim units | 0.0121% | 0.0133% | 0.0116% |
-| Ladder, through the current | 0.0041% | 0.0040% | 0.0044% |
-| Timing resistor, simulated | 0.0040% | 0.0042% | 0.0040% |
-| res_xhigh_po bodies, added from 4kT/R | 0.0024% | 0.0025% | 0.0024% |
-| Rest of fc_iref | 0.0006% | 0.0006% | 0.0008% |
-| Charging current, all | 0.0264% | 0.0263% | 0.0275% |
-| Total | 0.0299% | 0.0297% | 0.0309% |
+| fc_ota | 0.0195% | 0.0178% | 0.0216% |
+| fc_trim (PG diode, units and switches) | 0.0166% | 0.0183% | 0.0157% |
+| fc_ladder, through the current | 0.0041% | 0.0040% | 0.0044% |
+| Timing resistor, simulated | 0.0040% | 0.0042% | 0.0039% |
+| res_xhigh_po bodies, added from 4kT/R | 0.0024% | 0.0024% | 0.0024% |
+| Rest of fc_iref | 0.0006% | 0.0007% | 0.0008% |
+| Charging current, all | 0.0263% | 0.0263% | 0.0275% |
+| Total | 0.0298% | 0.0298% | 0.0308% |
 
 The charging current is the larger share. Within it the OTA's NMOS load
-mirror gives most, then the PG diode and the trim units, which sit in weak
-inversion, where the relative noise of a unit current is set by the current
-and no area reduces it. The total is held at 0.05% by the project row
-total_jitter; the 0.02% aim is missed and listed in `signoff/pending`.
+mirror gives most, then the mirror cell: on the schematic, at commit f92aee7,
+the PG diode gave 0.0115% and the output units 0.0121% at tt. Both sit in
+weak inversion, where the relative noise of a unit current is set by the
+current and no area reduces it. The total is held at 0.05% by the project
+row total_jitter; the 0.02% aim is missed and listed in `signoff/pending`.
 
 The readout is sensitive to slow wander of the frequency. The same bench
 integrates the relative current noise and the threshold noise over VREF from
 10 Hz to 10 kHz. The design budget for it is 100 ppm rms; the bench reads
-69 ppm at tt, 70 ppm at slow_cold and 69 ppm at fast_hot, of which the
+69 ppm at tt, 71 ppm at slow_cold and 69 ppm at fast_hot, of which the
 charging current gives 67 to 69 ppm. It is printed as
 `charge_noise.wander_ppm` and no row gates it.
 
 ## Simulation time
 
-The clean-clone run of the whole `.ci/run` at commit f92aee7, with an empty
-HOME, on this machine's 8 cores, took 1100 s of wall time and 7,453 s of user
-CPU (82 s of system), measured with `command time`. That is under the
-10,000 s that keeps a 2-core machine inside CI's 120 minutes, and under the
-8,000 s aim. The clean-clone run at commit 6bc5ec0, before this work, took
-12,006 s, and the one at commit 9cd93de, with the dac bench still starting
-each code from EN low, 8,858 s. signoff's spec check of feldspar_clock took
-898 s of the wall time and its faults 172 s; the three drawn cells'
-configurations take about a minute together. The last clean-clone run, at
-commit dac1a3c after the review that generated the idle bench's split top
-cell, ended SIGNOFF PASS on all four configurations in 1165 s of wall time and
-8,076 s of user CPU on the same 8 cores, 76 s over the aim with the same
-benches, and `make osc` then ran in that clone from an empty build folder in
-77 s.
+The clean-clone run of the whole `.ci/run` at commit 28e7984, with an empty
+HOME, on this machine's 8 cores (AMD EPYC of family 23, 2.0 GHz), took
+4,335 s of wall time and 27,691 s of user CPU (127 s of system), measured with
+`command time`. For its last 25 minutes other simulations shared the cores,
+which lengthened some runs. That run failed on the two drift samples and the
+fault copy whose transients did not settle (doc/failures.rst), which the next
+commits mended; no clean-clone run of the final commit was made, because one
+takes over an hour here. The ten cells' configurations took 8 minutes of it
+side by side, and signoff's spec check of the whole circuit 60 minutes.
 
-Each bench's share, from the first and last file times of each of its run
-folders in the same run (wall time of single-threaded runs that shared the 8
-cores, so an estimate of their CPU):
+This machine is slower than the one that measured the earlier runs: the
+benches of commit 560d8ff, whose clean-clone run took 8,076 s there, take 2.3
+to 2.7 times as long here (one osc transient 168 s against 72 s, a drift
+point 151 s against 55 s, signoff sim at commit 560d8ff on this machine).
+On the same machine the drawn cells add about a quarter to each whole-circuit
+run: a drift point at tt, 125 C, 1.62 V takes 190 s against 151 s, and one osc
+transient 206 s against 124 s with every cell a schematic. So the run misses
+the 10,000 s budget here, and would need about 2.5 hours on two cores of this
+speed; `signoff/pending` lists it as `ci_time`.
+
+Each bench's share of that run, from the first and last file times of each of
+its run folders (wall time of single-threaded runs that shared the 8 cores, so
+an estimate of their CPU):
 
 | Bench | Runs | Seconds | Per run |
 |---|---|---|---|
-| drift | 50 | 3,722 | 74 |
-| dac | 27 | 1,080 | 40 |
-| osc | 11 | 918 | 83 |
-| startup | 3 | 349 | 116 |
-| model | 9 | 330 | 37 |
-| trim | 3 | 271 | 90 |
-| comparator_noise and jitter | 6 | 234 | 39 |
-| flow | 1 | 78 | 78 |
-| charge_noise | 3 | 60 | 20 |
-| idle, cbias, bias, loop, logic | 16 | 49 | 3 |
+| drift | 50 | 13,503 | 270 |
+| dac | 27 | 5,474 | 203 |
+| osc | 11 | 3,156 | 287 |
+| model | 9 | 1,529 | 170 |
+| startup | 3 | 1,216 | 405 |
+| trim | 3 | 1,184 | 395 |
+| comparator_noise and jitter | 6 | 1,194 | 199 |
+| charge_noise | 3 | 490 | 163 |
+| flow | 1 | 190 | 190 |
+| idle, cbias, bias, loop, logic | 16 | 366 | 23 |
 
-A drift point now costs about 55 s of CPU on an idle core, against 114 s
-before (tt, 125 C, 1.62 V, signoff sim at commits 6eafd43 and 95b626c): about
-18 s of block fits and two whole-circuit runs of six periods from the settled
-bias, about 18 s each. One 14 us osc transient from EN rising takes about 72 s
-with the comparator, switches and capacitors extracted, so the transient
-budget that the design review set at 40 s is still missed (`signoff/pending`).
-
-The per-point budget is set at 100 s of CPU, 5,000 s for the 50 drift points,
-so that the drift rows stay under half of the 10,000 s with room for the next
-step. Extracting the first three cells took one transient from 40 to 70 s; if
-extracting every block doubles the transient part again, a drift point
-reaches about 90 s. The dac bench now runs its 64 codes in one transient
-with a staircase on CA, at 40 s a run against about 90 s when each code
-started from EN low.
+The cuts made while the cells were drawn: the trim mirror steers each group
+through one switch pair instead of one pair a unit (651 to 403 MOSFETs in
+the drawn mirror, 248 fewer in every whole-circuit run), the osc, startup,
+idle and dac transients use KLU (a third less CPU for the osc run), the C_node
+fit sinks the reference current in a one-instance diode instead of the
+mirror cell, and the cells' configurations run side by side. The trim, drift
+and model transients now resolve the loop's edges (``trtol=2``), which costs
+about a quarter more a microsecond, and read two settled periods instead of
+four, which shortens them by a third.
 
 ## Documents
 

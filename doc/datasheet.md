@@ -67,40 +67,45 @@ Below 318 Hz a 1.3 MHz clock fills the 12-bit count, which then saturates at
 
 ## Characteristics
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit
-f92aee7, where every configuration ended SIGNOFF PASS. The worst value is
-taken over the three corners (tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V,
--40 C with high R and C, fast_hot at ff, 1.98 V, 125 C with low R and C) and
-over each row's temperatures, supplies and mismatch samples. "Extracted core"
-means that the comparators, switches and capacitors are simulated from their
-extracted layouts and the other blocks from their schematics.
+Every cell is drawn, and every figure below comes from its extracted netlist
+(capacitance only) unless the source says otherwise. The figures come from
+the clean-clone run of `.ci/run` at commit 28e7984, except those marked
+"rerun", which come from `signoff sim` of the trim, model and drift benches
+at commit 2477bc7, after their whole-circuit transients were made to resolve
+the loop's edges (trim and model at the three corners, drift at tt, -40 C,
+1.62 V with samples 1 to 4 and at slow_cold and fast_hot, 125 C, 1.62 V). The
+other drift points come from the earlier run, whose transients read the
+frequency up to 0.47% high at -40 C and 1.62 V. The worst value is taken over
+the three corners (tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V, -40 C with
+high R and C, fast_hot at ff, 1.98 V, 125 C with low R and C) and over each
+row's temperatures, supplies and mismatch samples.
 
 | Row | Limit | Worst | Range | Worst at | Source |
 |---|---|---|---|---|---|
-| Untrimmed frequency, code 100000 (function_typ) | 0.9 to 1.1 MHz | 1.033 MHz | | tt | extracted core |
-| Valid CLK cycles in 14 us (function_corners) | at least 5 | 6 | 6 to 9 | slow_cold | extracted core |
-| Trim accuracy, best of the model's code and its neighbours (trim_accuracy) | ±1% | +0.47% | -0.28 to +0.47% | tt | model code, extracted core |
-| Trim code predicted by the model (trim_code_margin) | 2 to 61 | 59 | 4, 28 and 59 | slow_cold | model |
-| Drift after trim (drift) | ±4% | -1.16% | -1.16 to +0.89% | fast_hot, 125 C, 1.62 V | extracted core |
-| Drift after trim, 8 mismatch samples (drift_mismatch) | ±4% | -0.76% | -0.76 to +0.55% | tt, -40 C, 1.62 V, sample 3 | extracted core |
-| Drift, corrected design (drift_corrected, drift_corrected_mismatch) | ±1.5% | -1.16% | as the two rows above | fast_hot, 125 C, 1.62 V | extracted core |
-| Drift, stretch (drift_stretch) | ±1.5% | -1.16% | | fast_hot, 125 C, 1.62 V | met |
-| Period jitter, estimate (jitter) | at most 0.05% | 0.0146% | 0.0145 to 0.0146% | tt | .noise, extracted comparator |
+| Untrimmed frequency, code 100000 (function_typ) | 0.9 to 1.1 MHz | 1.035 MHz | | tt | extracted |
+| Valid CLK cycles in 14 us (function_corners) | at least 5 | 6 | 6 to 9 | slow_cold | extracted |
+| Trim accuracy, best of the model's code and its neighbours (trim_accuracy) | ±1% | -0.50% | -0.50 to +0.26% | fast_hot | model code, extracted, rerun |
+| Trim code predicted by the model (trim_code_margin) | 2 to 61 | 60 | 4, 29 and 60 | slow_cold | model, block fits, rerun |
+| Drift after trim (drift) | ±4% | -1.15% | -1.15 to +1.13% | fast_hot, 125 C, 1.62 V | extracted; rerun there: -1.06% |
+| Drift after trim, 8 mismatch samples (drift_mismatch) | ±4% | -0.74% | -0.74 to +0.80% over 30 of 32 runs | tt, -40 C, 1.62 V | extracted; rerun of samples 1 to 4 there: -0.56 to -0.00% |
+| Drift, corrected design (drift_corrected, drift_corrected_mismatch) | ±1.5% | -1.15% | as the two rows above | fast_hot, 125 C, 1.62 V | extracted |
+| Drift, stretch (drift_stretch) | ±1.5% | -1.15% | | fast_hot, 125 C, 1.62 V | met |
+| Period jitter, estimate (jitter) | at most 0.05% | 0.0146% | 0.0145 to 0.0146% | tt | .noise, extracted |
 | Period jitter, stretch (jitter_stretch) | at most 0.02% | 0.0146% | | tt | met |
-| Period jitter of every source, estimate (total_jitter) | at most 0.05% | 0.0309% | 0.0297 to 0.0309% | fast_hot | .noise, extracted comparator |
-| Duty cycle (duty) | 45 to 55% | 50.04% | 49.98 to 50.04% | fast_hot | extracted core |
-| Duty cycle, 8 mismatch samples (duty_mismatch) | 45 to 55% | 50.19% | 49.86 to 50.19% | tt, sample 3 | extracted core |
-| Supply current, enabled (supply_current) | at most 60 uA | 34.7 uA | | tt | extracted core |
-| First valid edge after EN (startup) | at most 10 us | 3.42 us | 2.24 to 3.42 us | slow_cold | extracted core |
-| Model against transistors (model_agreement) | ±1% | +0.57% | +0.15 to +0.57% | fast_hot, 1.62 V | model against extracted core |
-| Loop delay of the model's fit (loop_delay_window) | 13.5 to 16.5 ns | 16.08 ns | 14.20 to 16.08 ns | fast_hot, 1.98 V | block fit, extracted comparator |
-| Reference loop phase margin (loop_stability) | at least 45 deg | 71.8 deg | 71.8 to 81.1 deg | fast_hot | schematic |
-| Reference start-up (bias_startup) | at most 5 us | 3.84 us | 2.97 to 3.84 us | slow_cold | schematic |
-| Comparator bias start-up (comparator_bias_startup) | at most 5 us | 3.89 us | 3.63 to 3.89 us | fast_hot | schematic bias, extracted comparators |
-| Trim span, code 63 over code 0 (trim_span) | at least 1.857 | 1.875 | | every corner | switches and caps extracted |
-| Largest trim step (trim_step) | at most 1% | 0.966% | 0.966% at every corner | fast_hot | switches and caps extracted |
-| Smallest trim step (trim_monotonic) | at least 0 | 0.966% | 0.966% at every corner | fast_hot | switches and caps extracted |
-| Smallest trim step, 8 mismatch samples (trim_monotonic_mismatch) | at least 0 | 0.44% | 0.44 to 0.87% | tt, sample 1 | switches and caps extracted |
+| Period jitter of every source, estimate (total_jitter) | at most 0.05% | 0.0308% | 0.0298 to 0.0308% | fast_hot | .noise, extracted |
+| Duty cycle (duty) | 45 to 55% | 50.01% | 49.99 to 50.01% | slow_cold | extracted |
+| Duty cycle, 8 mismatch samples (duty_mismatch) | 45 to 55% | 50.52% | 49.80 to 50.52% | tt, sample 8 | extracted |
+| Supply current, enabled (supply_current) | at most 60 uA | 34.8 uA | | tt | extracted |
+| First valid edge after EN (startup) | at most 10 us | 3.43 us | 0.81 to 3.43 us | slow_cold | extracted |
+| Model against transistors (model_agreement) | ±1% | +0.24% | -0.12 to +0.24% | slow_cold, 1.62 V | model against extracted, rerun |
+| Loop delay of the model's fit (loop_delay_window) | 13.5 to 16.5 ns | 17.93 ns, missed | 15.86 to 17.93 ns | slow_cold, 1.62 V | block fit, extracted |
+| Reference loop phase margin (loop_stability) | at least 45 deg | 65.0 deg | 65.0 to 75.6 deg | fast_hot | extracted, mirror on PG |
+| Reference start-up (bias_startup) | at most 5 us | 3.71 us | 2.70 to 3.71 us | slow_cold | extracted, mirror on PG |
+| Comparator bias start-up (comparator_bias_startup) | at most 5 us | 4.68 us | 3.67 to 4.68 us | tt | extracted |
+| Trim span, code 63 over code 0 (trim_span) | at least 1.857 | 1.875 | | every corner | extracted |
+| Largest trim step (trim_step) | at most 1% | 0.967% | 0.967% at every corner | slow_cold | extracted |
+| Smallest trim step (trim_monotonic) | at least 0 | 0.961% | 0.961 to 0.965% | slow_cold | extracted |
+| Smallest trim step, 8 mismatch samples (trim_monotonic_mismatch) | at least 0 | 0.66% | 0.66 to 0.94% | tt, sample 8 | extracted |
 | Comparator flicker corner (flicker_corner) | at most 10 kHz | 6.4 kHz | 5.9 to 6.4 kHz | slow_cold | .noise, extracted comparator |
 | Test-mode logic bench failures (logic_bench) | 0 | 0 | | | RTL, Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL, Icarus |
@@ -109,18 +114,18 @@ extracted layouts and the other blocks from their schematics.
 | Setup slack, fast corner (flow_setup_fast) | at least 0 | 9.60 ns | | ff, -40 C, 1.95 V | routed sky130hd |
 | Hold slack, fast corner (flow_hold_fast) | at least 0 | 0.107 ns | | ff, -40 C, 1.95 V | routed sky130hd |
 | Detailed-route violations (flow_route) | 0 | 0 | | | routed sky130hd |
-| Comparator delay on the standard ramp (fc_comparator) | at most 22 ns | 17.0 ns | 15.4 to 17.0 ns | fast_hot | extracted, biased from fc_cbias |
-| Capacitor bank ratio CA/CB (fc_caps) | 0.998 to 1.002 | 0.99972 | 0.99972 to 0.99978 | fast_hot | extracted |
-| Switch discharge to 1 mV (fc_switches) | at most 100 ns | 14.7 ns | 12.1 to 14.7 ns | slow_cold | extracted |
 
-The model's parameters at each corner, from the same run, at 27 C, 1.8 V and
-the trim code:
+Each cell's own row, from its configuration of kind analog in the same
+clean-clone run, is in the README's layout section.
+
+The model's parameters at each corner, at 27 C, 1.8 V and the trim code
+(trim bench, rerun):
 
 | Corner | Predicted code | Estimate | C_node | t_d | Best code on transistors |
 |---|---|---|---|---|---|
-| tt | 28 | 28.16 | 4.120 pF | 14.6 ns | 29 (+0.47%) |
-| slow_cold | 59 | 59.18 | 4.634 pF | 14.4 ns | 60 (+0.36%) |
-| fast_hot | 4 | 3.94 | 3.637 pF | 14.7 ns | 4 (-0.28%) |
+| tt | 29 | 28.66 | 4.120 pF | 16.8 ns | 29 (+0.26%) |
+| slow_cold | 60 | 59.72 | 4.634 pF | 16.2 ns | 60 (+0.08%) |
+| fast_hot | 4 | 4.26 | 3.637 pF | 16.5 ns | 4 (-0.50%) |
 
 The model's full 64-code sweep and its agreement with the transistors are in
 doc/model_sweep.rst and doc/model_sweep.csv (`make sweep`, run at an earlier
@@ -139,15 +144,17 @@ times from -40 to 125 C and 2% from 1.62 to 1.98 V (cbias bench and operating
 points of the cell on the schematic, signoff sim on the design of commit
 aca8b56), so their delay no longer follows VDD. The plot shows the drift of the model's equation at each stage
 (`make drift-stack`), and the second plot the transistors' drift after trim
-in the run above.
+in the clean-clone run at commit 28e7984, before the whole-circuit transients
+resolved the loop's edges (`make datasheet-plots` draws it from a run).
 
 ![Drift stack before and after the correction](drift_stack.png)
 
 ## Supply current
 
-With EN high the oscillator draws 34.7 uA at 1.8 V, 27 C and typical process,
-averaged over whole periods of a transient (osc bench, same run). Of it,
-fc_cbias and each comparator take 5.8 uA (cbias bench, same run).
+With EN high the oscillator draws 34.8 uA at 1.8 V, 27 C and typical process,
+averaged over whole periods of a transient (osc bench, clean-clone run at
+commit 28e7984). Of it, fc_cbias and each comparator take 5.8 uA (cbias
+bench, same run).
 
 With EN low the oscillator finishes its high phase, holds CLK low and turns
 every bias off, so the supply draws leakage only. The idle bench holds EN low
@@ -158,23 +165,22 @@ a block (same run):
 
 | Block | tt, 1.8 V, 27 C | slow_cold, 1.62 V, -40 C | fast_hot, 1.98 V, 125 C |
 |---|---|---|---|
-| fc_outbuf | 1.99 nA | 0.007 nA | 3040 nA |
-| fc_latch | 3.34 nA | 0.053 nA | 2485 nA |
-| fc_trim | 0.72 nA | 0.275 nA | 240 nA |
+| fc_latch | 0.55 nA | 0.053 nA | 297 nA |
+| fc_trim | 0.41 nA | 0.068 nA | 239 nA |
 | fc_comparator, both | 0.48 nA | 0.278 nA | 164 nA |
 | fc_cbias | 0.14 nA | 0.097 nA | 45 nA |
-| fc_ota | 0.05 nA | 0.034 nA | 17 nA |
+| fc_ota | 0.05 nA | 0.035 nA | 17 nA |
 | fc_iref | 0.02 nA | 0.007 nA | 8.7 nA |
+| fc_outbuf | 0.02 nA | 0.014 nA | 2.9 nA |
 | fc_ladder | 0.003 nA | 0.002 nA | 0.56 nA |
-| Total | 6.74 nA | 0.76 nA | 6000 nA |
+| Total | 1.67 nA | 0.55 nA | 774 nA |
 
-When hot, most of it is subthreshold current of standard PMOS devices held
-off at VGS = 0: the CLK driver's output stage and the latch's gates draw
-5.5 uA at fast_hot. The current reference's drain switch, an lvt PMOS that
-had the whole supply across it at VSG = 0 and drew 2.5 uA there, now has a
-standard NMOS in series. The project's idle_current row holds the typical
-value under 1 uA; the other corners are printed by a stretch row that gates
-nothing.
+The latch and the output buffer use hvt PMOS wherever a device is held off
+at VGS = 0 with EN low, which took their share at fast_hot from 5.5 uA to
+0.3 uA. The SR core keeps standard PMOS, because Q and QB rising are in the
+loop delay; its two Q pull-ups leak about 0.3 uA of what remains. The
+project's idle_current row holds the typical value under 1 uA, and the
+stretch row that prints the other corners is met.
 
 ## Notes
 
@@ -204,19 +210,19 @@ nothing.
 Every row of the specification is met, and so are the stretch rows for drift
 and jitter. These stay open, each in `signoff/pending` with its figures:
 
-- The loop delay moves by 3.3 ns over temperature, supply and corners in the
-  drift stack's fits, against a 2 ns goal; over the model bench's nine points
-  it stays within 2 ns.
-- The ±1.0% aim of the corrected drift is missed at one point, -1.16% at
-  fast_hot, 125 C and 1.62 V.
+- The loop delay of the model's fit, with the latch's edges resolved, is
+  15.86 to 17.93 ns over the model bench's nine points, above the project's
+  16.5 ns window at seven of them. The fit had under-read it by up to 2.5 ns
+  before, which is how the window was met.
+- The loop delay moves by more than the 2 ns goal over temperature, supply
+  and corners.
+- The ±1.0% aim of the corrected drift is missed at fast_hot, 125 C and
+  1.62 V (-1.06% in the rerun).
 - The charging current's noise still outweighs the comparator's, so the
   total jitter estimate is 0.030 to 0.031% against a 0.02% aim.
-- fc_cbias settles in 5.2 to 5.3 us at 125 C and 1.62 V on ss and ff, off the
-  judged corners, over the 5 us of its row.
-- One extracted whole-circuit transient of 14 us takes about 72 s of CPU,
-  against the 40 s that the design review set.
-- The EN-low current at fast_hot is 6.0 uA, over the 1 uA of the stretch row
-  that prints it.
+- Simulation time: one whole-circuit transient with every cell extracted
+  takes about 3.5 minutes of CPU on the machine of these runs, and the whole
+  CI run is over its 10,000 s budget there.
 
 ## Plots
 
