@@ -63,7 +63,10 @@ loop's edges in the trim, drift and model transients (doc/failures.rst). The
 trim, model and drift figures marked "rerun" are from `signoff sim` of those
 benches at commit 2477bc7: trim and model at the three corners, and drift at
 tt, -40 C, 1.62 V with samples 1 to 4 and at slow_cold and fast_hot, 125 C,
-1.62 V. The other drift points were not run again. The range runs over the
+1.62 V. The other drift points were not run again. Those reruns used
+``trtol=1``; with the final ``trtol=2`` (commit a6728d7) the trim bench gave
+the same codes and -0.50 to +0.27%, and the drift samples 1 to 4 at tt,
+-40 C, 1.62 V gave -0.56 to +0.01%. The range runs over the
 three corners (tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V, -40 C with high
 R and C, fast_hot at ff, 1.98 V, 125 C with low R and C) and over each row's
 temperatures, supplies and mismatch samples. The datasheet,
