@@ -75,7 +75,7 @@ at commit 2477bc7, after their whole-circuit transients were made to resolve
 the loop's edges (trim and model at the three corners, drift at tt, -40 C,
 1.62 V with samples 1 to 4 and at slow_cold and fast_hot, 125 C, 1.62 V,
 with ``trtol=1``; the trim bench and those drift samples gave the same codes
-and within 0.01% with the final ``trtol=2`` at commit a6728d7). The
+and within 0.02% with the final ``trtol=2`` at commit a6728d7). The
 other drift points come from the earlier run, whose transients read the
 frequency up to 0.47% high at -40 C and 1.62 V. The worst value is taken over
 the three corners (tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V, -40 C with
