@@ -125,12 +125,16 @@ delay fit now resolves the latch's edges: at the 2 ns step the fit had read
 the loop delay up to 2.5 ns short, and the window had been met only by that
 error (doc/failures.rst). With every cell drawn the loop delay at slow_cold
 and 1.62 V is 17.9 ns, of which the drawn latch adds about 0.35 ns and the
-comparator gives most. The planted faults were all caught in the same run
-(`trim_group_count` by trim_step, `timing_resistor_short` by trim_code_margin
-through the model's predicted code, `ref_sync_reset_low` by the logic bench,
-`caps_long_route` by the caps ratio row and `trim_vdd_line_li` by the
-mirror's own trim_step). Open items, with their reasons, are listed in
-`signoff/pending`.
+comparator gives most. In the clean-clone run the planted faults
+`trim_group_count` (trim_step 1.92%), `ref_sync_reset_low` (logic bench),
+`caps_long_route` (caps ratio row) and `trim_vdd_line_li` (the mirror's own
+trim_step, 1.04 to 1.07%) were caught. `timing_resistor_short` was not: its
+slow_cold trim run stopped on the period wander mended since, so its row gave
+an error instead of failing. In `signoff run --only faults` at commit a6728d7
+its three trim runs completed, with the model's code 0 at fast_hot against
+trim_code_margin's 2, and `trim_group_count` read 1.92% again; that run had
+not finished its clean comparison when these notes were written. Open items,
+with their reasons, are listed in `signoff/pending`.
 
 ## Blocks
 
@@ -491,6 +495,8 @@ fault copy whose transients did not settle (doc/failures.rst), which the next
 commits mended; no clean-clone run of the final commit was made, because one
 takes over an hour here. The ten cells' configurations took 8 minutes of it
 side by side, and signoff's spec check of the whole circuit 60 minutes.
+`make osc` in a fresh clone of commit 5a58b49 with an empty HOME drew the
+cells and ran one transient in 211 s of wall time (1.0346 MHz at code 100000).
 
 This machine is slower than the one that measured the earlier runs: the
 benches of commit 560d8ff, whose clean-clone run took 8,076 s there, take 2.3
