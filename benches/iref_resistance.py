@@ -11,15 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from size_timing_resistor import netlist_network, network_netlist  # noqa: E402
+from spice_session import ERROR  # noqa: E402
 
 SCHEMATIC = ROOT / "spice" / "fc_iref.spice"
 VOLTS = 0.6  # about VREF, where the loop holds FB
 
-# The same lines that void a batch run in signoff
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|"
-                   r"(IC|Nodeset) on non-existent node", re.M)
 VALUE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)", re.M)
 
 
@@ -71,7 +67,7 @@ print drawn_ohm reference_ohm drawn_split reference_split
 
 def figures(log):
     """r_kohm, reference_kohm and ratio from the run's log; raises on a run that went wrong."""
-    if found := ERROR.search(log):
+    if found := [line for line in log.splitlines() if ERROR.search(line)]:
         raise BenchError(f"ngspice: {found[0].strip()}")
     values = {}
     for name, text in VALUE.findall(log):
