@@ -885,3 +885,42 @@ periods within 0.2% of each other, so drift_mismatch could not be read.
   then agree within 0.005% once settled, the runs read two periods after the
   first instead of four, which shortens them by a third and keeps their CPU
   time about as before.
+
+Drawn dummy segments read as silent resistors
+---------------------------------------------
+
+With fc_iref drawn, the charge-noise bench stopped at slow_cold with
+"resistors without noise" on two res_generic_po segments of fc_iref.
+
+- Cause: they are the serpentine's dummy segments, drawn with both ends on
+  VSS. Their noise current circulates in the short and reaches no node, so
+  their density is exactly zero, which the bench's check reads as a resistor
+  model without noise.
+- Fix: ``measure/jitter_total.py`` reads the run's cell netlist and leaves
+  out of that check the resistors whose two ends are one net. The bench then
+  read 0.0298% at slow_cold, with the timing resistor at 1.00 of its 4kT/R.
+
+Raw file read one trace at a time
+---------------------------------
+
+The first charge-noise run with the raw file read through spicelib was
+killed before it printed a figure.
+
+- Cause: spicelib reads a trace from a binary raw file by scanning the file
+  again, about 30 ms a trace, and the noise file holds 13,569 traces, so the
+  read would have taken some seven minutes.
+- Fix: the reader asks spicelib for every trace in one pass
+  (``traces_to_read="*"``), which takes 2 s.
+
+Standard PMOS kept in the latch's SR core
+-----------------------------------------
+
+The first leakage cut put hvt PMOS in the SR core too. The model bench's
+delay fit then read 17.7 ns at slow_cold and 1.62 V against 15.4 ns before,
+over the 16.5 ns top of loop_delay_window, so the SR core went back to
+standard PMOS. The fit read 17.9 ns again with the latch drawn, and the
+delay fit's own error (above, loop delay of the fit read 2.5 ns short) was
+found while looking for the cause: with the edges resolved, the drawn latch
+with hvt outside its SR core adds 0.33 to 0.38 ns to the loop delay. The
+SR core was not tried with hvt again, so its cost in the loop delay is not
+known; its two Q pull-ups leak most of the latch's 0.3 uA at ff and 125 C.

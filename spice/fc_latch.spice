@@ -10,9 +10,10 @@
 * The RUN latch and driver, the PAP and PBP gates and the phase outputs use
 * hvt PMOS, because with EN low most of them are off at VGS = 0 and a
 * pfet_01v8 of l=0.15 leaks about 220 nA/um at ff and 125 C, against
-* 1.2 nA/um for the hvt device. The SR core keeps standard PMOS: Q and QB
-* rising are in the loop delay, and hvt there added 2.3 ns to it at ss,
-* -40 C and 1.62 V. Its two Q pull-ups leak about 370 nA at ff and 125 C.
+* 1.2 nA/um for the hvt device. The SR core keeps standard PMOS, because Q
+* and QB rising are in the loop delay, where an hvt pull-up is slowest at ss,
+* -40 C and 1.62 V. Its two Q pull-ups leak most of the latch's 0.3 uA at ff
+* and 125 C.
 
 * SET INPUT INVERTERS
 XMsap SAN SETA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
