@@ -19,7 +19,8 @@ signoff sim on the design of commit aca8b56 and of commit 95b626c). The timing r
 series with a parallel pair of res_xhigh_po and res_generic_po, sized so that
 R cancels what the rest of the loop does over temperature. After one trim at
 27 C and 1.8 V the frequency then holds within ±1.5% over supply, temperature,
-corners and mismatch, against the ±4% of the specification.
+corners and mismatch, against the ±4% of the specification (drift rows,
+Results below).
 
 Every block is transistors on the kit's devices. All ten leaf cells are
 drawn by `layout/draw.py`, each passes DRC and LVS in its own configuration,

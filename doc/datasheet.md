@@ -192,7 +192,8 @@ stretch row that prints the other corners is met.
   crossings in each period. The total_jitter row adds the charging current's
   own noise over both ramps of a period, with the res_xhigh_po bodies' 4kT/R
   added because ngspice's behavioural body makes none. The frequency wander
-  from 10 Hz to 10 kHz is 69 to 70 ppm rms against a design budget of 100 ppm.
+  from 10 Hz to 10 kHz is 69 to 71 ppm rms against a design budget of 100 ppm
+  (charge_noise bench, clean-clone run at commit 28e7984, every cell extracted).
 - ngspice runs the res_xhigh_po body as a behavioural resistor without the
   model card's temperature coefficient. Every trim, drift and model run
   restores it at the run's temperature through the kit's sheet-resistance
