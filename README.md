@@ -496,8 +496,9 @@ fault copy whose transients did not settle (doc/failures.rst), which the next
 commits mended; no clean-clone run of the final commit was made, because one
 takes over an hour here. The ten cells' configurations took 8 minutes of it
 side by side, and signoff's spec check of the whole circuit 60 minutes.
-`make osc` in a fresh clone of commit 5a58b49 with an empty HOME drew the
-cells and ran one transient in 211 s of wall time (1.0346 MHz at code 100000).
+`make osc` in a fresh clone of commit b51c6d6 with an empty HOME and nothing
+built drew the cells and ran one transient in 196 s of wall time and 196 s of
+user CPU (1.0346 MHz at code 100000).
 
 This machine is slower than the one that measured the earlier runs: the
 benches of commit 560d8ff, whose clean-clone run took 8,076 s there, take 2.3
