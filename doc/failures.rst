@@ -886,6 +886,23 @@ periods within 0.2% of each other, so drift_mismatch could not be read.
   first instead of four, which shortens them by a third and keeps their CPU
   time about as before.
 
+A drift point that wandered at the loosened tolerance
+----------------------------------------------------
+
+In the CI run of the commit that loosened the whole-circuit transients to
+``trtol=2``, the drift bench stopped at fast_hot, 27 C, 1.98 V: neither the
+run from the settled bias nor the one from EN rising gave two periods within
+0.2% of each other, so the drift rows could not be read.
+
+- Cause: ``trtol=2`` had been checked only at tt, -40 C, 1.62 V. The same
+  guided-start deck run for 12 us outside the bench gave periods of 998.5,
+  1001.3, 999.0, 1001.3, 1001.3 and 999.0 ns, a wander of 0.23% from cycle
+  to cycle and a mean 0.27% below the settled period. With ``trtol=1`` it
+  gave 1003.0 and then 1003.25 to 1003.30 ns, and with ``trtol=2`` at a
+  0.5 ns largest step 1003.31 to 1003.33 ns.
+- Fix: the trim, drift and model transients run at ``trtol=1`` again, which
+  took 17% more time points than ``trtol=2`` in that deck.
+
 Drawn dummy segments read as silent resistors
 ---------------------------------------------
 

@@ -209,10 +209,12 @@ class Runner:
             hold = model_fit.guided_lines(bias, "xdut.") + "\n.ic v(xdut.ca)=0 v(xdut.cb)=0 v(xdut.q)=0"
         # A tighter truncation tolerance resolves the loop's edges. At the
         # default the period wandered by 0.2% from one cycle to the next at
-        # -40 C and 1.62 V and read 0.47% high; at 2 it holds within 0.005%
-        # and reads as at 1, for 10% fewer time points.
+        # -40 C and 1.62 V and read 0.47% high. At 2 it still wandered by
+        # 0.23% at fast_hot, 27 C, 1.98 V and read 0.27% low; at 1 it holds
+        # within 0.03% there and reads within 0.005% of a run at a 0.5 ns
+        # largest step (doc/failures.rst).
         body = f""".include "{ROOT / 'spice' / 'feldspar_clock.spice'}"
-.options klu trtol=2
+.options klu trtol=1
 vdd vdd 0 {{vdd}}
 ven en_drive 0 {enable}
 ren en_drive en 1k

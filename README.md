@@ -367,10 +367,11 @@ when FB misses VREF by 5 mV or the two periods differ by 0.2%.
 The runs are never stopped and resumed, because each resumption restarts the
 time-step control and moved the period by up to 0.16% (doc/failures.rst). The
 largest time step stays at 2 ns, and the truncation tolerance is tightened to
-2 in these runs (``trtol=2``) and to 1 in the delay fit: at the default the loop's
+1 in these runs and in the delay fit (``trtol=1``): at the default the loop's
 edges were not resolved, the period wandered by 0.2% from cycle to cycle at
 -40 C and 1.62 V and read 0.47% high there, and the fit's loop delay moved by
-up to 2.5 ns with the placement of the time steps (doc/failures.rst). The
+up to 2.5 ns with the placement of the time steps; at 2 the period still
+wandered by 0.23% at fast_hot, 27 C, 1.98 V (doc/failures.rst). The
 node and delay fits start from the same guided operating point.
 
 The test-mode logic `rtl/fc_freq_check.sv` counts CLK cycles over one period
@@ -533,9 +534,10 @@ the drawn mirror, 248 fewer in every whole-circuit run), the osc, startup,
 idle and dac transients use KLU (a third less CPU for the osc run), the C_node
 fit sinks the reference current in a one-instance diode instead of the
 mirror cell, and the cells' configurations run side by side. The trim, drift
-and model transients now resolve the loop's edges (``trtol=2``), which costs
-about a quarter more a microsecond, and read two settled periods instead of
-four, which shortens them by a third.
+and model transients now resolve the loop's edges (``trtol=1``); in one deck
+each ``trtol=2`` took 24% more CPU than the default and ``trtol=1`` 17% more
+time points than 2. They read two settled periods
+instead of four, which shortens them by a third.
 
 ## Documents
 
