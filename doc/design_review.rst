@@ -323,7 +323,8 @@ and its pin-level view, the next stage of the plan, and stay open until then.
        ``scripts/gen_trim.py``, which also writes the netlist, and
        ``layout/fc_iref.py`` reads its segment table from
        ``spice/fc_iref.spice``. ``trim_group_count`` patches ``group_units()``.
-     - both circuit faults in the clean-clone run, with LVS clean
+     - both circuit faults caught in the clean-clone run at commit 281a019,
+       with LVS clean
    * - R4-3
      - The top netlist keeps ideal wire-load capacitors, which LVS of a drawn
        macro refuses.
@@ -350,7 +351,8 @@ and its pin-level view, the next stage of the plan, and stay open until then.
        pin, and the res_xhigh_po share from the labelled nets FB, rsplit and
        rx1 with the segment table of the schematic. The device split of the
        earlier runs stays in the README as a schematic record.
-     - charge_noise at the three corners in the clean-clone run;
+     - charge_noise at the three corners in the clean-clone run at commit
+       281a019;
        ``tests/test_jitter_total.py``
    * - R6-2
      - A fault copy keeps its ``build/``, so an unpatched GDS would be
@@ -358,7 +360,7 @@ and its pin-level view, the next stage of the plan, and stay open until then.
      - blocks CI
      - Each circuit fault's ``build`` redraws its cell
        (``make netlists layout CELLS=fc_trim``, ``make layout CELLS=fc_iref``).
-     - both circuit faults in the clean-clone run
+     - both circuit faults caught in the clean-clone run at commit 281a019
    * - R6-3
      - A hold on a node that a layout lost is only a warning in ngspice, so
        the command benches could run without the hold that keeps the timing
@@ -388,4 +390,5 @@ and its pin-level view, the next stage of the plan, and stay open until then.
        machine, which runs the benches of commit 560d8ff 2.3 to 2.7 times
        slower than the one that measured 8,076 s; it is listed as
        ``ci_time``.
-     - per-bench CPU of the clean-clone run, in the README
+     - per-bench CPU of the clean-clone run at commit 281a019 (23,035 s of
+       user CPU on 8 cores), in the README

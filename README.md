@@ -57,17 +57,9 @@ RUN┤fc_ladder├──┬─►┤ fc_ota ├───►┤ fc_iref ├──
 
 Every leaf cell is drawn, and every bench below simulates the extracted cells
 (capacitance only). The figures come from the clean-clone run of `.ci/run` at
-commit 28e7984, with an empty HOME, where the ten cells' configurations ended
-SIGNOFF PASS. Its whole-circuit configuration failed on two drift samples
-whose periods never agreed, which the next commit mended by resolving the
-loop's edges in the trim, drift and model transients (doc/failures.rst). The
-trim, model and drift figures marked "rerun" are from `signoff sim` of those
-benches at commit 2477bc7: trim and model at the three corners, and drift at
-tt, -40 C, 1.62 V with samples 1 to 4 and at slow_cold and fast_hot, 125 C,
-1.62 V. The other drift points were not run again. Those reruns used
-``trtol=1``; with the final ``trtol=2`` (commit a6728d7) the trim bench gave
-the same codes and -0.50 to +0.27%, and the drift samples 1 to 4 at tt,
--40 C, 1.62 V gave -0.56 to +0.01%. The range runs over the
+commit 281a019, with an empty HOME, where the ten cells' configurations ended
+SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, with loop_delay_window its
+one failed row, on the pending list. The range runs over the
 three corners (tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V, -40 C with high
 R and C, fast_hot at ff, 1.98 V, 125 C with low R and C) and over each row's
 temperatures, supplies and mismatch samples. The datasheet,
@@ -77,9 +69,9 @@ temperatures, supplies and mismatch samples. The datasheet,
 |---|---|---|---|
 | function_typ, code 100000 | 0.9 to 1.1 MHz | 1.035 MHz | tt |
 | function_corners | at least 5 cycles | 6 to 9 | slow_cold |
-| trim_accuracy (rerun) | ±1% | -0.50 to +0.26% (model codes 4, 29, 60) | fast_hot |
-| drift | ±4% | -1.15 to +1.13% (rerun: -1.06% at fast_hot, +0.45% at slow_cold, 125 C, 1.62 V) | fast_hot, 125 C, 1.62 V |
-| drift_mismatch, 8 samples | ±4% | -0.74 to +0.80% over 30 of 32 runs; rerun at tt, -40 C, 1.62 V: -0.56 to -0.00% | tt, -40 C, 1.62 V |
+| trim_accuracy | ±1% | -0.50 to +0.26% (model codes 4, 29, 60) | fast_hot |
+| drift | ±4% | -1.06 to +1.08% | slow_cold, 125 C, 1.98 V |
+| drift_mismatch, 8 samples | ±4% | -0.57 to +0.80% over 32 runs | tt, -40 C, 1.98 V |
 | jitter (estimate) | at most 0.05% | 0.0145 to 0.0146% | tt |
 | duty | 45 to 55% | 49.99 to 50.01% | slow_cold |
 | duty_mismatch, 8 samples (project row) | 45 to 55% | 49.80 to 50.52% | tt |
@@ -92,12 +84,12 @@ temperatures, supplies and mismatch samples. The datasheet,
 | trim_monotonic | at least 0% | 0.961 to 0.965% | slow_cold |
 | trim_monotonic_mismatch, 8 samples | at least 0% | 0.66 to 0.94% at tt, 0.55 to 0.94% at slow_cold and fast_hot | slow_cold |
 | flicker_corner | at most 10 kHz | 5.9 to 6.4 kHz | slow_cold |
-| model_agreement (rerun) | ±1% | -0.12 to +0.24% | slow_cold, 1.62 V |
+| model_agreement | ±1% | -0.12 to +0.24% | slow_cold, 1.62 V |
 | logic_bench, logic_reset | 0 | 0 and 0 | |
 | flow_setup_slow, flow_setup_fast | at least 0 | 8.91 and 9.60 ns | slow |
 | flow_hold_slow, flow_hold_fast | at least 0 | 0.427 and 0.107 ns | fast |
 | flow_route | 0 | 0 | |
-| drift_stretch (stretch) | ±1.5% | -1.15 to +1.13%, met | fast_hot, 125 C, 1.62 V |
+| drift_stretch (stretch) | ±1.5% | -1.06 to +1.08%, met | slow_cold, 125 C, 1.98 V |
 | jitter_stretch (stretch) | at most 0.02% | 0.0146%, met | tt |
 
 The project's own rows keep the design review's cases and the work past the
@@ -115,7 +107,7 @@ specification:
 | bias_fb_error, also at 1.62 V | ±3 mV | at most 0.17 mV |
 | ota_gain | at least 60 dB | 84.9 to 91.5 dB |
 | trim_ramp_change | at most 2.5% | 0.11 to 0.51% |
-| trim_code_margin (model's code, rerun) | 2 to 61 | 4 to 60 |
+| trim_code_margin (model's code) | 2 to 61 | 4 to 60 |
 | idle_current, EN low | at most 1000 nA | 1.7 nA at tt (774 nA at fast_hot, stretch row, met) |
 | latch_resolve | at most 50 ns | 0.68 to 1.44 ns |
 | no_runt | at least 0.9 | 0.999 and up |
@@ -127,14 +119,10 @@ the loop delay up to 2.5 ns short, and the window had been met only by that
 error (doc/failures.rst). With every cell drawn the loop delay at slow_cold
 and 1.62 V is 17.9 ns, of which the drawn latch adds about 0.35 ns and the
 comparator gives most. In the clean-clone run the planted faults
-`trim_group_count` (trim_step 1.92%), `ref_sync_reset_low` (logic bench),
-`caps_long_route` (caps ratio row) and `trim_vdd_line_li` (the mirror's own
-trim_step, 1.04 to 1.07%) were caught. `timing_resistor_short` was not: its
-slow_cold trim run stopped on the period wander mended since, so its row gave
-an error instead of failing. In `signoff run --only faults` at commit a6728d7
-its three trim runs completed, with the model's code 0 at fast_hot against
-trim_code_margin's 2, and `trim_group_count` read 1.92% again; that run had
-not finished its clean comparison when these notes were written. Open items,
+`trim_group_count` (trim_step 1.92%), `timing_resistor_short` (the model's
+code 0 at fast_hot, against trim_code_margin's 2), `ref_sync_reset_low`
+(logic bench), `caps_long_route` (caps ratio 1.0035 against 1.002) and
+`trim_vdd_line_li` (the mirror's own trim_step, 1.04 to 1.07%) were caught. Open items,
 with their reasons, are listed in `signoff/pending`.
 
 ## Blocks
@@ -458,7 +446,8 @@ The stack is the equation's own drift. The transistors agree within 0.2%
 The charge_noise bench counts every source of period jitter at each corner,
 grouped by cell, because the drawn cells' devices carry new names
 (estimates from .noise, every cell extracted, clean-clone run at commit
-28e7984):
+28e7984; the bench is unchanged since, and the clean-clone run at commit
+281a019 gave the same totals, 0.0298%, 0.0298% and 0.0308%):
 
 | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -488,15 +477,12 @@ charging current gives 67 to 69 ppm. It is printed as
 
 ## Simulation time
 
-The clean-clone run of the whole `.ci/run` at commit 28e7984, with an empty
+The clean-clone run of the whole `.ci/run` at commit 281a019, with an empty
 HOME, on this machine's 8 cores (AMD EPYC of family 23, 2.0 GHz), took
-4,335 s of wall time and 27,691 s of user CPU (127 s of system), measured with
-`command time`. For its last 25 minutes other simulations shared the cores,
-which lengthened some runs. That run failed on the two drift samples and the
-fault copy whose transients did not settle (doc/failures.rst), which the next
-commits mended; no clean-clone run of the final commit was made, because one
-takes over an hour here. The ten cells' configurations took 8 minutes of it
-side by side, and signoff's spec check of the whole circuit 60 minutes.
+3,320 s of wall time and 23,035 s of user CPU (138 s of system), measured with
+`command time`; no other simulation ran beside it. The ten
+cells' configurations took 2.5 minutes of it side by side, signoff's spec
+check of the whole circuit 2,711 s and its planted faults 450 s.
 `make osc` in a fresh clone of commit b51c6d6 with an empty HOME and nothing
 built drew the cells and ran one transient in 196 s of wall time and 196 s of
 user CPU (1.0346 MHz at code 100000).
@@ -508,8 +494,8 @@ point 151 s against 55 s, signoff sim at commit 560d8ff on this machine).
 On the same machine the drawn cells add about a quarter to each whole-circuit
 run: a drift point at tt, 125 C, 1.62 V takes 190 s against 151 s, and one osc
 transient 206 s against 124 s with every cell a schematic. So the run misses
-the 10,000 s budget here, and would need about 2.5 hours on two cores of this
-speed; `signoff/pending` lists it as `ci_time`.
+the 10,000 s budget here, and its 23,035 s of CPU would take about 3.2 hours
+on two cores of this speed; `signoff/pending` lists it as `ci_time`.
 
 Each bench's share of that run, from the first and last file times of each of
 its run folders (wall time of single-threaded runs that shared the 8 cores, so
@@ -517,16 +503,16 @@ an estimate of their CPU):
 
 | Bench | Runs | Seconds | Per run |
 |---|---|---|---|
-| drift | 50 | 13,503 | 270 |
-| dac | 27 | 5,474 | 203 |
-| osc | 11 | 3,156 | 287 |
-| model | 9 | 1,529 | 170 |
-| startup | 3 | 1,216 | 405 |
-| trim | 3 | 1,184 | 395 |
-| comparator_noise and jitter | 6 | 1,194 | 199 |
-| charge_noise | 3 | 490 | 163 |
-| flow | 1 | 190 | 190 |
-| idle, cbias, bias, loop, logic | 16 | 366 | 23 |
+| drift | 50 | 11,183 | 224 |
+| dac | 27 | 3,548 | 131 |
+| osc | 11 | 2,133 | 194 |
+| model | 9 | 1,018 | 113 |
+| startup | 3 | 972 | 324 |
+| trim | 3 | 848 | 283 |
+| comparator_noise and jitter | 6 | 1,086 | 181 |
+| charge_noise | 3 | 234 | 78 |
+| flow | 1 | 146 | 146 |
+| idle, cbias, bias, loop, logic | 16 | 259 | 16 |
 
 The cuts made while the cells were drawn: the trim mirror steers each group
 through one switch pair instead of one pair a unit (651 to 403 MOSFETs in
@@ -535,9 +521,9 @@ idle and dac transients use KLU (a third less CPU for the osc run), the C_node
 fit sinks the reference current in a one-instance diode instead of the
 mirror cell, and the cells' configurations run side by side. The trim, drift
 and model transients now resolve the loop's edges (``trtol=1``); in one deck
-each ``trtol=2`` took 24% more CPU than the default and ``trtol=1`` 17% more
-time points than 2. They read two settled periods
-instead of four, which shortens them by a third.
+``trtol=2`` took 24% more CPU than the default, and ``trtol=1`` 17% more
+time points than 2. They read two settled periods instead of four, which
+shortens them by a third.
 
 ## Documents
 

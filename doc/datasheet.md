@@ -69,15 +69,7 @@ Below 318 Hz a 1.3 MHz clock fills the 12-bit count, which then saturates at
 
 Every cell is drawn, and every figure below comes from its extracted netlist
 (capacitance only) unless the source says otherwise. The figures come from
-the clean-clone run of `.ci/run` at commit 28e7984, except those marked
-"rerun", which come from `signoff sim` of the trim, model and drift benches
-at commit 2477bc7, after their whole-circuit transients were made to resolve
-the loop's edges (trim and model at the three corners, drift at tt, -40 C,
-1.62 V with samples 1 to 4 and at slow_cold and fast_hot, 125 C, 1.62 V,
-with ``trtol=1``; the trim bench and those drift samples gave the same codes
-and within 0.02% with the final ``trtol=2`` at commit a6728d7). The
-other drift points come from the earlier run, whose transients read the
-frequency up to 0.47% high at -40 C and 1.62 V. The worst value is taken over
+the clean-clone run of `.ci/run` at commit 281a019, with an empty HOME. The worst value is taken over
 the three corners (tt at 1.8 V and 27 C, slow_cold at ss, 1.62 V, -40 C with
 high R and C, fast_hot at ff, 1.98 V, 125 C with low R and C) and over each
 row's temperatures, supplies and mismatch samples.
@@ -86,12 +78,12 @@ row's temperatures, supplies and mismatch samples.
 |---|---|---|---|---|---|
 | Untrimmed frequency, code 100000 (function_typ) | 0.9 to 1.1 MHz | 1.035 MHz | | tt | extracted |
 | Valid CLK cycles in 14 us (function_corners) | at least 5 | 6 | 6 to 9 | slow_cold | extracted |
-| Trim accuracy, best of the model's code and its neighbours (trim_accuracy) | ±1% | -0.50% | -0.50 to +0.26% | fast_hot | model code, extracted, rerun |
-| Trim code predicted by the model (trim_code_margin) | 2 to 61 | 60 | 4, 29 and 60 | slow_cold | model, block fits, rerun |
-| Drift after trim (drift) | ±4% | -1.15% | -1.15 to +1.13% | fast_hot, 125 C, 1.62 V | extracted; rerun there: -1.06% |
-| Drift after trim, 8 mismatch samples (drift_mismatch) | ±4% | -0.74% | -0.74 to +0.80% over 30 of 32 runs | tt, -40 C, 1.62 V | extracted; rerun of samples 1 to 4 there: -0.56 to -0.00% |
-| Drift, corrected design (drift_corrected, drift_corrected_mismatch) | ±1.5% | -1.15% | as the two rows above | fast_hot, 125 C, 1.62 V | extracted |
-| Drift, stretch (drift_stretch) | ±1.5% | -1.15% | | fast_hot, 125 C, 1.62 V | met |
+| Trim accuracy, best of the model's code and its neighbours (trim_accuracy) | ±1% | -0.50% | -0.50 to +0.26% | fast_hot | model code, extracted |
+| Trim code predicted by the model (trim_code_margin) | 2 to 61 | 60 | 4, 29 and 60 | slow_cold | model, block fits |
+| Drift after trim (drift) | ±4% | +1.08% | -1.06 to +1.08% | slow_cold, 125 C, 1.98 V | extracted |
+| Drift after trim, 8 mismatch samples (drift_mismatch) | ±4% | +0.80% | -0.57 to +0.80% over 32 runs | tt, -40 C, 1.98 V, sample 1 | extracted |
+| Drift, corrected design (drift_corrected, drift_corrected_mismatch) | ±1.5% | +1.08% | as the two rows above | slow_cold, 125 C, 1.98 V | extracted |
+| Drift, stretch (drift_stretch) | ±1.5% | +1.08% | | slow_cold, 125 C, 1.98 V | met |
 | Period jitter, estimate (jitter) | at most 0.05% | 0.0146% | 0.0145 to 0.0146% | tt | .noise, extracted |
 | Period jitter, stretch (jitter_stretch) | at most 0.02% | 0.0146% | | tt | met |
 | Period jitter of every source, estimate (total_jitter) | at most 0.05% | 0.0308% | 0.0298 to 0.0308% | fast_hot | .noise, extracted |
@@ -99,7 +91,7 @@ row's temperatures, supplies and mismatch samples.
 | Duty cycle, 8 mismatch samples (duty_mismatch) | 45 to 55% | 50.52% | 49.80 to 50.52% | tt, sample 8 | extracted |
 | Supply current, enabled (supply_current) | at most 60 uA | 34.8 uA | | tt | extracted |
 | First valid edge after EN (startup) | at most 10 us | 3.43 us | 0.81 to 3.43 us | slow_cold | extracted |
-| Model against transistors (model_agreement) | ±1% | +0.24% | -0.12 to +0.24% | slow_cold, 1.62 V | model against extracted, rerun |
+| Model against transistors (model_agreement) | ±1% | +0.24% | -0.12 to +0.24% | slow_cold, 1.62 V | model against extracted |
 | Loop delay of the model's fit (loop_delay_window) | 13.5 to 16.5 ns | 17.93 ns, missed | 15.86 to 17.93 ns | slow_cold, 1.62 V | block fit, extracted |
 | Reference loop phase margin (loop_stability) | at least 45 deg | 65.0 deg | 65.0 to 75.6 deg | fast_hot | extracted, mirror on PG |
 | Reference start-up (bias_startup) | at most 5 us | 3.71 us | 2.70 to 3.71 us | slow_cold | extracted, mirror on PG |
@@ -121,7 +113,7 @@ Each cell's own row, from its configuration of kind analog in the same
 clean-clone run, is in the README's layout section.
 
 The model's parameters at each corner, at 27 C, 1.8 V and the trim code
-(trim bench, rerun):
+(trim bench, same run):
 
 | Corner | Predicted code | Estimate | C_node | t_d | Best code on transistors |
 |---|---|---|---|---|---|
@@ -147,7 +139,9 @@ points of the cell on the schematic, signoff sim on the design of commit
 aca8b56), so their delay no longer follows VDD. The plot shows the drift of the model's equation at each stage
 (`make drift-stack`), and the second plot the transistors' drift after trim
 in the clean-clone run at commit 28e7984, before the whole-circuit transients
-resolved the loop's edges (`make datasheet-plots` draws it from a run).
+resolved the loop's edges (`make datasheet-plots` draws it from a run; it was
+not drawn again from the run at commit 281a019, whose drift is -1.06 to
++1.08%).
 
 ![Drift stack before and after the correction](drift_stack.png)
 
@@ -155,7 +149,7 @@ resolved the loop's edges (`make datasheet-plots` draws it from a run).
 
 With EN high the oscillator draws 34.8 uA at 1.8 V, 27 C and typical process,
 averaged over whole periods of a transient (osc bench, clean-clone run at
-commit 28e7984). Of it, fc_cbias and each comparator take 5.8 uA (cbias
+commit 281a019). Of it, fc_cbias and each comparator take 5.8 uA (cbias
 bench, same run).
 
 With EN low the oscillator finishes its high phase, holds CLK low and turns
@@ -193,7 +187,7 @@ stretch row that prints the other corners is met.
   own noise over both ramps of a period, with the res_xhigh_po bodies' 4kT/R
   added because ngspice's behavioural body makes none. The frequency wander
   from 10 Hz to 10 kHz is 69 to 71 ppm rms against a design budget of 100 ppm
-  (charge_noise bench, clean-clone run at commit 28e7984, every cell extracted).
+  (charge_noise bench, clean-clone run at commit 281a019, every cell extracted).
 - ngspice runs the res_xhigh_po body as a behavioural resistor without the
   model card's temperature coefficient. Every trim, drift and model run
   restores it at the run's temperature through the kit's sheet-resistance
@@ -219,8 +213,8 @@ and jitter. These stay open, each in `signoff/pending` with its figures:
   before, which is how the window was met.
 - The loop delay moves by more than the 2 ns goal over temperature, supply
   and corners.
-- The ±1.0% aim of the corrected drift is missed at fast_hot, 125 C and
-  1.62 V (-1.06% in the rerun).
+- The ±1.0% aim of the corrected drift is missed at two points: -1.06% at
+  fast_hot, 125 C, 1.62 V and +1.08% at slow_cold, 125 C, 1.98 V.
 - The charging current's noise still outweighs the comparator's, so the
   total jitter estimate is 0.030 to 0.031% against a 0.02% aim.
 - Simulation time: one whole-circuit transient with every cell extracted
