@@ -483,8 +483,8 @@ HOME, on this machine's 8 cores (AMD EPYC of family 23, 2.0 GHz), took
 `command time`; no other simulation ran beside it. The ten
 cells' configurations took 2.5 minutes of it side by side, signoff's spec
 check of the whole circuit 2,711 s and its planted faults 450 s.
-`make osc` in a fresh clone of commit b51c6d6 with an empty HOME and nothing
-built drew the cells and ran one transient in 196 s of wall time and 196 s of
+`make osc` in a fresh clone of commit 2dd8632 with an empty HOME and nothing
+built drew the cells and ran one transient in 172 s of wall time and 172 s of
 user CPU (1.0346 MHz at code 100000).
 
 This machine is slower than the one that measured the earlier runs: the
