@@ -138,10 +138,8 @@ times from -40 to 125 C and 2% from 1.62 to 1.98 V (cbias bench and operating
 points of the cell on the schematic, signoff sim on the design of commit
 aca8b56), so their delay no longer follows VDD. The plot shows the drift of the model's equation at each stage
 (`make drift-stack`), and the second plot the transistors' drift after trim
-in the clean-clone run at commit 28e7984, before the whole-circuit transients
-resolved the loop's edges (`make datasheet-plots` draws it from a run; it was
-not drawn again from the run at commit 281a019, whose drift is -1.06 to
-+1.08%).
+in the clean-clone run at commit 281a019, every cell extracted (drawn by
+`make datasheet-plots` from that run's values table).
 
 ![Drift stack before and after the correction](drift_stack.png)
 
