@@ -220,8 +220,8 @@ LVS and its own row on the extracted netlist:
 | fc_caps | C(CA)/C(CB) (caps_ratio) | 0.998 to 1.002 | 0.99975 | 0.99978 | 0.99972 |
 | fc_switches | discharge from VREF + 50 mV to 1 mV (switches_discharge) | at most 100 ns | 12.8 ns | 14.7 ns | 12.1 ns |
 
-These figures come from `signoff run` on each cell's configuration
-(extracted; fc_trim at commit 77444d6, the others at commit 619d68f, in this tree). The comparator's delay bench biases it from fc_cbias, as the
+These figures come from `signoff run` on each cell's configuration in the
+clean-clone run of `.ci/run` at commit 281a019 (extracted). The comparator's delay bench biases it from fc_cbias, as the
 oscillator does. The mirror's configuration extracts wire resistance as well
 as capacitance, so that its planted layout fault (one unit column's VDD line
 drawn on li, `trim_vdd_line_li`) moves its output current; the caps
@@ -520,9 +520,9 @@ the drawn mirror, 248 fewer in every whole-circuit run), the osc, startup,
 idle and dac transients use KLU (a third less CPU for the osc run), the C_node
 fit sinks the reference current in a one-instance diode instead of the
 mirror cell, and the cells' configurations run side by side. The trim, drift
-and model transients now resolve the loop's edges (``trtol=1``); in one deck
-``trtol=2`` took 24% more CPU than the default, and ``trtol=1`` 17% more
-time points than 2. They read two settled periods instead of four, which
+and model transients now resolve the loop's edges (``trtol=1``): ``trtol=2`` took 24% more CPU than the default in the
+deck at tt, -40 C, 1.62 V, and ``trtol=1`` 17% more time points than
+``trtol=2`` in the deck at fast_hot, 27 C, 1.98 V (doc/failures.rst). They read two settled periods instead of four, which
 shortens them by a third.
 
 ## Documents

@@ -215,9 +215,10 @@ and jitter. These stay open, each in `signoff/pending` with its figures:
   fast_hot, 125 C, 1.62 V and +1.08% at slow_cold, 125 C, 1.98 V.
 - The charging current's noise still outweighs the comparator's, so the
   total jitter estimate is 0.030 to 0.031% against a 0.02% aim.
-- Simulation time: one whole-circuit transient with every cell extracted
-  takes about 3.5 minutes of CPU on the machine of these runs, and the whole
-  CI run is over its 10,000 s budget there.
+- Simulation time: one 14 us whole-circuit transient with every cell
+  extracted took 194 s a run in the osc bench of the clean-clone run at
+  commit 281a019, against the 40 s that the design review set, and that
+  run's 23,035 s of CPU are over the 10,000 s budget.
 
 ## Plots
 
