@@ -216,7 +216,8 @@ and jitter. These stay open, each in `signoff/pending` with its figures:
 - The charging current's noise still outweighs the comparator's, so the
   total jitter estimate is 0.030 to 0.031% against a 0.02% aim.
 - Simulation time: one 14 us whole-circuit transient with every cell
-  extracted took 194 s a run in the osc bench of the clean-clone run at
+  extracted took about 194 s of wall time a run, single-threaded on a shared
+  core, in the osc bench of the clean-clone run at
   commit 281a019, against the 40 s that the design review set, and that
   run's 23,035 s of CPU are over the 10,000 s budget.
 
