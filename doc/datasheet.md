@@ -215,6 +215,10 @@ and jitter. These stay open, each in `signoff/pending` with its figures:
   fast_hot, 125 C, 1.62 V and +1.08% at slow_cold, 125 C, 1.98 V.
 - The charging current's noise still outweighs the comparator's, so the
   total jitter estimate is 0.030 to 0.031% against a 0.02% aim.
+- The supply term at 27 C is 0.64 to 0.80% from 1.62 to 1.98 V (drift bench,
+  clean-clone run at commit 281a019), against a target of 0.18%.
+- The leaves are not yet assembled as one macro with a LEF, and the
+  integrator's pin-level view is not built.
 - Simulation time: one 14 us whole-circuit transient with every cell
   extracted took about 194 s of wall time a run, single-threaded on a shared
   core, in the osc bench of the clean-clone run at
