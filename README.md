@@ -482,10 +482,13 @@ HOME, on this machine's 8 cores (AMD EPYC of family 23, 2.0 GHz), took
 3,320 s of wall time and 23,035 s of user CPU (138 s of system), measured with
 `command time`; no other simulation ran beside it. The ten
 cells' configurations took 2.5 minutes of it side by side, signoff's spec
-check of the whole circuit 2,711 s and its planted faults 450 s.
-`make osc` in a fresh clone of commit 2dd8632 with an empty HOME and nothing
-built drew the cells and ran one transient in 172 s of wall time and 172 s of
-user CPU (1.0346 MHz at code 100000).
+check of the whole circuit 2,711 s and its planted faults 450 s. The
+clean-clone run at commit 59a119e, which changed only documents and open
+items, took 3,563 s of wall time and 25,023 s of user CPU on the same 8 cores
+and gave the same values table; its spec check took 2,992 s. In that clone,
+before `.ci/run` and with nothing built, `make osc` drew the cells and ran one
+transient in 205 s of wall time and 205 s of user CPU (1.0346 MHz at code
+100000).
 
 This machine is slower than the one that measured the earlier runs: the
 benches of commit 560d8ff, whose clean-clone run took 8,076 s there, take 2.3
@@ -494,8 +497,8 @@ point 151 s against 55 s, signoff sim at commit 560d8ff on this machine).
 On the same machine the drawn cells add about a quarter to each whole-circuit
 run: a drift point at tt, 125 C, 1.62 V takes 190 s against 151 s, and one osc
 transient 206 s against 124 s with every cell a schematic. So the run misses
-the 10,000 s budget here, and its 23,035 s of CPU would take about 3.2 hours
-on two cores of this speed; `signoff/pending` lists it as `ci_time`.
+the 10,000 s budget here, and its 23,035 to 25,023 s of CPU would take 3.2 to
+3.5 hours on two cores of this speed; `signoff/pending` lists it as `ci_time`.
 
 Each bench's share of that run, from the first and last file times of each of
 its run folders (wall time of single-threaded runs that shared the 8 cores, so
