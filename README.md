@@ -80,7 +80,7 @@ temperatures, supplies and mismatch samples. The datasheet,
 | loop_stability | at least 45 deg | 65.0 to 75.6 deg | fast_hot |
 | bias_startup | at most 5 us | 2.70 to 3.71 us | slow_cold |
 | trim_span | at least 1.857 | 1.875 | all |
-| trim_step | at most 1% | 0.967% | slow_cold |
+| trim_step | at most 1% | 0.967%, without mismatch | slow_cold |
 | trim_monotonic | at least 0% | 0.961 to 0.965% | slow_cold |
 | trim_monotonic_mismatch, 8 samples | at least 0% | 0.66 to 0.94% at tt, 0.55 to 0.94% at slow_cold and fast_hot | slow_cold |
 | flicker_corner | at most 10 kHz | 5.9 to 6.4 kHz | slow_cold |

@@ -13,7 +13,8 @@ is
     t_half = C_node * VREF / I(code) + t_d
 
 so the supply cancels, and a 6-bit code sets the charging current from 0.70 to
-1.30 of nominal in steps under 1%. After one trim at 27 C and 1.8 V the
+1.30 of nominal in steps of 0.97% at every corner. With mismatch, a step at a
+binary carry can exceed 1%. After one trim at 27 C and 1.8 V the
 frequency holds within ±1.5% from 1.62 to 1.98 V and from -40 to 125 C, at
 every corner and over mismatch (the specification asks ±4%).
 
@@ -97,7 +98,7 @@ row's temperatures, supplies and mismatch samples.
 | Reference start-up (bias_startup) | at most 5 us | 3.71 us | 2.70 to 3.71 us | slow_cold | extracted, mirror on PG |
 | Comparator bias start-up (comparator_bias_startup) | at most 5 us | 4.68 us | 3.67 to 4.68 us | tt | extracted |
 | Trim span, code 63 over code 0 (trim_span) | at least 1.857 | 1.875 | | every corner | extracted |
-| Largest trim step (trim_step) | at most 1% | 0.967% | 0.967% at every corner | slow_cold | extracted |
+| Largest trim step (trim_step) | at most 1% | 0.967% | 0.967% at every corner, without mismatch. With mismatch a carry step exceeds 1% | slow_cold | extracted |
 | Smallest trim step (trim_monotonic) | at least 0 | 0.961% | 0.961 to 0.965% | slow_cold | extracted |
 | Smallest trim step, 8 mismatch samples (trim_monotonic_mismatch) | at least 0 | 0.66% | 0.66 to 0.94% | tt, sample 8 | extracted |
 | Comparator flicker corner (flicker_corner) | at most 10 kHz | 6.4 kHz | 5.9 to 6.4 kHz | slow_cold | .noise, extracted comparator |
