@@ -488,7 +488,13 @@ items, took 3,563 s of wall time and 25,023 s of user CPU on the same 8 cores
 and gave the same values table; its spec check took 2,992 s. In that clone,
 before `.ci/run` and with nothing built, `make osc` drew the cells and ran one
 transient in 205 s of wall time and 205 s of user CPU (1.0346 MHz at code
-100000).
+100000). The clean-clone run at commit 0310abf, which changed only the
+datasheet and README, took 2,729 s of wall time and 18,470 s of user CPU (147 s
+of system) on the same 8 cores, with the same spec outcome and each row's
+range as this README quotes it; its spec check took 2,195 s and its planted faults 372 s.
+In that clone `make osc` ran first in 192 s of wall time and 191 s of user CPU
+(1.0346 MHz). No bench, cell or configuration changed between these three
+runs, and no other simulation ran beside this one.
 
 This machine is slower than the one that measured the earlier runs: the
 benches of commit 560d8ff, whose clean-clone run took 8,076 s there, take 2.3
@@ -497,7 +503,7 @@ point 151 s against 55 s, signoff sim at commit 560d8ff on this machine).
 On the same machine the drawn cells add about a quarter to each whole-circuit
 run: a drift point at tt, 125 C, 1.62 V takes 190 s against 151 s, and one osc
 transient 206 s against 124 s with every cell a schematic. So the run misses
-the 10,000 s budget here, and its 23,035 to 25,023 s of CPU would take 3.2 to
+the 10,000 s budget here, and its 18,470 to 25,023 s of CPU would take 2.6 to
 3.5 hours on two cores of this speed; `signoff/pending` lists it as `ci_time`.
 
 Each bench's share of that run, from the first and last file times of each of

@@ -98,7 +98,7 @@ row's temperatures, supplies and mismatch samples.
 | Reference start-up (bias_startup) | at most 5 us | 3.71 us | 2.70 to 3.71 us | slow_cold | extracted, mirror on PG |
 | Comparator bias start-up (comparator_bias_startup) | at most 5 us | 4.68 us | 3.67 to 4.68 us | tt | extracted |
 | Trim span, code 63 over code 0 (trim_span) | at least 1.857 | 1.875 | | every corner | extracted |
-| Largest trim step (trim_step) | at most 1% | 0.967% | 0.967% at every corner, without mismatch. With mismatch a carry step exceeds 1% | slow_cold | extracted |
+| Largest trim step (trim_step) | at most 1% | 0.967% | 0.967% at every corner, without mismatch. With mismatch a carry step exceeds 1%: the largest step of 24 fixed-seed samples, 8 at each of tt, slow_cold and fast_hot, is 0.99 to 1.43%, above 1% in 23 (dac bench, clean-clone run at commit 0310abf) | slow_cold | extracted |
 | Smallest trim step (trim_monotonic) | at least 0 | 0.961% | 0.961 to 0.965% | slow_cold | extracted |
 | Smallest trim step, 8 mismatch samples (trim_monotonic_mismatch) | at least 0 | 0.66% | 0.66 to 0.94% | tt, sample 8 | extracted |
 | Comparator flicker corner (flicker_corner) | at most 10 kHz | 6.4 kHz | 5.9 to 6.4 kHz | slow_cold | .noise, extracted comparator |
