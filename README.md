@@ -491,10 +491,10 @@ transient in 205 s of wall time and 205 s of user CPU (1.0346 MHz at code
 100000). The clean-clone run at commit 0310abf, which changed only the
 datasheet and README, took 2,729 s of wall time and 18,470 s of user CPU (147 s
 of system) on the same 8 cores, with the same spec outcome and each row's
-range as this README quotes it; its spec check took 2,195 s and its planted faults 372 s.
-In that clone `make osc` ran first in 192 s of wall time and 191 s of user CPU
-(1.0346 MHz). No bench, cell or configuration changed between these three
-runs, and no other simulation ran beside this one.
+range as this README quotes it; its spec check took 2,195 s and its planted
+faults 372 s. In that clone `make osc` ran first in 192 s of wall time and 191 s
+of user CPU (1.0346 MHz). No bench, cell or configuration changed between these
+three runs, and no other simulation ran beside this one.
 
 This machine is slower than the one that measured the earlier runs: the
 benches of commit 560d8ff, whose clean-clone run took 8,076 s there, take 2.3
