@@ -493,8 +493,13 @@ datasheet and README, took 2,729 s of wall time and 18,470 s of user CPU (147 s
 of system) on the same 8 cores, with the same spec outcome and each row's
 range as this README quotes it; its spec check took 2,195 s and its planted
 faults 372 s. In that clone `make osc` ran first in 192 s of wall time and 191 s
-of user CPU (1.0346 MHz). No bench, cell or configuration changed between these
-three runs, and no other simulation ran beside this one.
+of user CPU (1.0346 MHz). The clean-clone run at commit 724b229, which changed
+only documents since, took 3,442 s of wall time and 22,841 s of user CPU on the
+same 8 cores, with the same spec outcome (43 of 44, faults 3 of 3); its spec
+check took 2,715 s and its planted faults 558 s. After it, in the same clone
+cleaned with `git clean -xdf`, `make osc` ran in 236 s of wall time and 235 s
+of user CPU (1.0346 MHz). No bench, cell or configuration changed between
+these four runs, and no other simulation ran beside the last two.
 
 This machine is slower than the one that measured the earlier runs: the
 benches of commit 560d8ff, whose clean-clone run took 8,076 s there, take 2.3
